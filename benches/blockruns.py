@@ -63,19 +63,42 @@ def value(log, name):
     return float(found[-1])
 
 
+def top_wires():
+    """The top's wire estimates between the drawn cells and their neighbours, as capacitors to ground."""
+    text = (ROOT / "spice" / "puck_fold.sp").read_text()
+    found = re.findall(r"^(C_\w+)\s+(\w+)\s+vss\s+(\S+)\s*$", text, re.M)
+    if not found:
+        raise BenchError("no wire estimates in the top")
+    return {net: (name, value) for name, net, value in found}
+
+
+def wires(nets):
+    """Capacitor lines for the top's wire estimates, on the nets of a block run named as in the top or as given."""
+    estimates = top_wires()
+    lines = []
+    for top_net, local in nets.items():
+        if top_net not in estimates:
+            raise BenchError(f"the top has no wire estimate on {top_net}")
+        name, value = estimates[top_net]
+        lines.append(f"{name} {local} 0 {value}")
+    return "\n".join(lines) + "\n"
+
+
 def front_end(lo):
     """Bias, 50 ohm source held at 290 K, transconductor with its coils and the pair."""
+    loads = wires({"gate": "gate", "tail": "tail", "ifp_int": "drain_p", "ifn_int": "drain_n"})
     return f"""
 Vdd vdd 0 {{vdd}}
 Iref vdd iref 100u
 Xbias iref ib_gm vbn vbp vdd 0 pf_bias
 Vemf emf 0 dc 0 ac 1
 Rs emf rfin {SOURCE} noisy=0
-Xgm rfin rf_dc gate source tail ib_gm vdd 0 pf_transconductor
+Xgmb rfin rf_dc gate_replica shift ib_gm vdd 0 pf_gm_bias
+Xgm gate source tail gate_replica shift vdd 0 pf_transconductor
 Xlg rf_dc gate pf_coil l={lo['lg']}
 Xls source 0 pf_coil l={lo['ls']}
 Xsw tail lo_p lo_n drain_p drain_n 0 pf_switch_pair
-Vsense_p drain_p hold 0
+{loads}Vsense_p drain_p hold 0
 Vsense_n drain_n hold 0
 Vhold hold 0 {{vdd - 0.4}}
 """
@@ -142,7 +165,7 @@ Rlon lon_emf lon 50
 Xlip lop gate_p gate_p buf_p vdd 0 pf_lo_input
 Xlin lon gate_n gate_n buf_n vdd 0 pf_lo_input
 Xdrv buf_p buf_n lo_p lo_n vdd 0 pf_lo_driver
-"""
+""" + wires({"lo_p": "lo_p", "lo_n": "lo_n"})
 
 
 def gate_step(lo, current):
@@ -261,7 +284,7 @@ Vin_n in_n 0 {{bias}}
 Xdrv in_p in_n lo_p lo_n vdd 0 pf_lo_driver
 Itail tail 0 0
 Xsw tail lo_p lo_n vdd vdd 0 pf_switch_pair
-.control
+{wires({"lo_p": "lo_p", "lo_n": "lo_n"})}.control
 dc Vin_p 0 {os.environ['SIGNOFF_VDD']} 1m
 meas dc trip find v(in_p) when v(lo_p)={crossing}
 alterparam bias=$&trip

@@ -1,6 +1,7 @@
 conversion gain, IF roll-off and input match at 2.45 GHz
 
 .include spice/pf_bias.sp
+.include spice/pf_gm_bias.sp
 .include spice/pf_transconductor.sp
 .include spice/pf_switch_pair.sp
 .include spice/pf_lo_input.sp

@@ -1,6 +1,7 @@
 supply power with the dac at full scale
 
 .include spice/pf_bias.sp
+.include spice/pf_gm_bias.sp
 .include spice/pf_transconductor.sp
 .include spice/pf_switch_pair.sp
 .include spice/pf_lo_input.sp

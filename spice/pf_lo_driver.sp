@@ -6,7 +6,4 @@ XM2 lo_p in_p vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=18 nf=4 ad=2.61 as=3.92 p
 XM3 lo_n in_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=2 ad=0.73 as=1.45 pd=5.58 ps=11.16
 XM4 lo_n in_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=18 nf=4 ad=2.61 as=3.92 pd=19.16 ps=28.74
 
-* wire estimates
-C_lo_p lo_p vss 10f
-C_lo_n lo_n vss 10f
 .ends

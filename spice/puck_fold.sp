@@ -4,7 +4,8 @@
 Xbias iref ib_gm vbn vbp vdd vss pf_bias
 
 * rf path
-Xgm rfin rf_dc gate source tail ib_gm vdd vss pf_transconductor
+Xgmb rfin rf_dc gate_replica shift ib_gm vdd vss pf_gm_bias
+Xgm gate source tail gate_replica shift vdd vss pf_transconductor
 Xlg rf_dc gate pf_coil l=20.3n
 Xls source vss pf_coil l=0.15n
 Xsw tail lo_p lo_n ifp_int ifn_int vss pf_switch_pair
@@ -19,4 +20,12 @@ Xdrv buf_p buf_n lo_p lo_n vdd vss pf_lo_driver
 Xload ifp_int ifn_int ifp ifn vbn vdd vss pf_load
 Xdac ifp_int ifn_int trim_sign trim4 trim3 trim2 trim1 trim0 vbn vdd vss pf_trim_dac
 Xcmp ifp ifn strobe decision vbp vdd vss pf_comparator
+
+* wire estimates between the drawn cells and their neighbours
+C_gate gate vss 10f
+C_tail tail vss 25f
+C_lo_p lo_p vss 10f
+C_lo_n lo_n vss 10f
+C_drain_p ifp_int vss 10f
+C_drain_n ifn_int vss 10f
 .ends

@@ -2,6 +2,7 @@ transconductor drain noise at the LO sidebands
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../spice/pf_bias.sp
+.include ../../spice/pf_gm_bias.sp
 .include ../../spice/pf_transconductor.sp
 .include ../../spice/pf_coil.sp
 .include ../../spice/pf_switch_pair.sp
@@ -20,7 +21,8 @@ Rsource emf rfin 50 temp=-10.15
 
 * circuit
 Xbias iref ib_gm vbn vbp vdd 0 pf_bias
-Xgm rfin rf_dc gate source tail_m1 ib_gm vdd 0 pf_transconductor
+Xgmb rfin rf_dc gate_replica shift ib_gm vdd 0 pf_gm_bias
+Xgm gate source tail_m1 gate_replica shift vdd 0 pf_transconductor
 Xlg rf_dc gate pf_coil l=20.3n
 Xls source 0 pf_coil l=0.15n
 Vsense tail tail_m1 0
