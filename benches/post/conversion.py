@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
-"""Conversion gain, IF roll-off, S11 and the switch-pair monitors from the conversion bench's two runs."""
+"""Conversion gain, IF roll-off and S11 from the conversion bench's two runs."""
 import os
 import pathlib
 import sys
-
-import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 from measure import signals  # noqa: E402
@@ -32,21 +30,12 @@ def figures(folder):
     emf = signals.tone(time, small["v(rf_emf)"], F_RF, START, LENGTH)
     s11 = signals.db20(abs(signals.reflection(port, (emf - port) / 50.0)))
 
-    grid, tail = signals.window(time, small["v(xdut.tail)"], START, LENGTH)
-    source = np.interp(grid, time, small["v(xdut.source)"])
-    vdsat = np.interp(grid, time, small["@m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat]"])
-    switch_sum = np.interp(grid, time, small["@m.xdut.xsw.xm2.msky130_fd_pr__nfet_01v8[id]"]
-                           + small["@m.xdut.xsw.xm3.msky130_fd_pr__nfet_01v8[id]"])
-    m1_current = np.mean(np.interp(grid, time, small["@m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[id]"]))
     return {
         "cvg_db": cvg,
         "cvg_emf_db": cvg - 6.0206,
         "if_rolloff_db": cvg_100 - cvg,
         "s11_db": s11,
         "small_signal_db": cvg_large - cvg,
-        "tail_margin_v": float(np.min(tail - source - vdsat)),
-        "least_switch_share": float(np.min(switch_sum) / m1_current),
-        "m1_current_ma": float(m1_current * 1e3),
     }
 
 
