@@ -2,11 +2,15 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl test test-python test-rtl signoff system ci gmid clean crossings
+.PHONY: all rtl layout test test-python test-rtl signoff system ci gmid clean crossings
 
-all: rtl
+all: rtl layout
 
 rtl: build/rtl/pf_cal
+
+# the drawn core
+layout:
+	$(PYTHON) layout/core.py
 
 build/rtl/pf_cal: rtl/pf_cal.sv
 	mkdir -p build/rtl
@@ -26,10 +30,10 @@ build/rtl/pf_cal_tb: rtl/pf_cal.sv tests/rtl/pf_cal_tb.sv
 	iverilog -g2012 -o $@ $^
 
 # the main job: power-up, calibration and conversion at typical
-system: rtl
+system: rtl layout
 	signoff sim signoff/puck_fold.toml system --corner tt
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 		signoff run $$config | tee build/signoff_$$(basename $$config .toml).log; \
 		tail -n 1 build/signoff_$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
@@ -44,5 +48,5 @@ clean:
 	rm -rf build
 
 # each block's shortest bench at the crossings of the ranges, outside CI; writes crossings/results.md
-crossings: rtl
+crossings: rtl layout
 	$(PYTHON) crossings/run.py

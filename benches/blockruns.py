@@ -23,6 +23,7 @@ T0 = 290.0
 SOURCE = 50.0
 STEP = 0.5e-12
 SETTLE, PERIODS = 12e-9, 10
+TONE, TONE_START, TONE_LENGTH = 1e-3, 20e-9, 20e-9
 
 
 class BenchError(RuntimeError):
@@ -63,6 +64,38 @@ def value(log, name):
     return float(found[-1])
 
 
+def fingers(cell, instance, gate, drain):
+    """The devices of a cell in signoff's netlist whose gate is on a net, as vector prefixes with the sign that turns
+    each one's [id] into channel current from the drain net named here.
+
+    Drawn cells come back from extraction as single fingers, named and oriented as Magic found them.
+    """
+    text = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    text = re.sub(r"\n\+", " ", text)
+    found = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise BenchError(f"no {cell} in the netlist")
+    devices = []
+    for line in found[0].splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "xX" or len(words) < 6 or "nfet" not in words[5]:
+            continue
+        name, nodes, model = words[0].lower(), words[1:5], words[5]
+        if nodes[1] != gate:
+            continue
+        if drain not in (nodes[0], nodes[2]) or nodes[0] == nodes[2]:
+            raise BenchError(f"{cell}: {name} on {gate} does not reach {drain}")
+        devices.append((f"@m.{instance}.{name}.m{model}", 1 if nodes[0] == drain else -1))
+    if not devices:
+        raise BenchError(f"{cell} has no device on {gate}")
+    return devices
+
+
+def total(devices, quantity="id"):
+    """An ngspice expression for the signed sum of one quantity over devices."""
+    return " + ".join(f"{sign}*{prefix}[{quantity}]" for prefix, sign in devices)
+
+
 def top_wires():
     """The top's wire estimates between the drawn cells and their neighbours, as capacitors to ground."""
     text = (ROOT / "spice" / "puck_fold.sp").read_text()
@@ -84,9 +117,14 @@ def wires(nets):
     return "\n".join(lines) + "\n"
 
 
-def front_end(lo):
-    """Bias, 50 ohm source held at 290 K, transconductor with its coils and the pair."""
+def front_end(lo, loaded=False):
+    """Bias, 50 ohm source held at 290 K, transconductor with its coils and the pair, whose drains are held at the
+    IF nodes' DC voltage, or loaded by the IF load of the top."""
     loads = wires({"gate": "gate", "tail": "tail", "ifp_int": "drain_p", "ifn_int": "drain_n"})
+    if loaded:
+        drains = "Vsense_p drain_p ifp_int 0\nVsense_n drain_n ifn_int 0\n" + if_load()
+    else:
+        drains = f"Vsense_p drain_p hold 0\nVsense_n drain_n hold 0\nVhold hold 0 {lo['hold']}\n"
     return f"""
 Vdd vdd 0 {{vdd}}
 Iref vdd iref 100u
@@ -98,10 +136,52 @@ Xgm gate source tail gate_replica shift vdd 0 pf_transconductor
 Xlg rf_dc gate pf_coil l={lo['lg']}
 Xls source 0 pf_coil l={lo['ls']}
 Xsw tail lo_p lo_n drain_p drain_n 0 pf_switch_pair
-{loads}Vsense_p drain_p hold 0
-Vsense_n drain_n hold 0
-Vhold hold 0 {{vdd - 0.4}}
+{loads}{drains}"""
+
+
+def if_load():
+    """The IF nodes' load as in the top: loads and followers, the DAC at code 0, the comparator idle, the next stage."""
+    return """
+Xload ifp_int ifn_int ifp ifn vbn vdd 0 pf_load
+Vlow low 0 0
+Xdac ifp_int ifn_int low low low low low low vbn vdd 0 pf_trim_dac
+Xcmp ifp ifn low decision vbp vdd 0 pf_comparator
+Cp ifp 0 1p
+Cn ifn 0 1p
+Rif ifp ifn 10k
 """
+
+
+def drain_voltage(lo):
+    """The IF nodes' DC voltage with half of M1's current in each load, so that the pair's drains are held where
+    they sit in the top. M1's current comes from the front end with its drains at vdd - 0.4 V, which it hardly
+    depends on."""
+    body = front_end(dict(lo, hold="{vdd - 0.4}")) + f"""
+Vlo_p lo_p 0 {{vdd}}
+Vlo_n lo_n 0 {{vdd}}
+.param half=1m
+Ip ifp_int 0 {{half}}
+In ifn_int 0 {{half}}
+{if_load()}
+.control
+op
+let half_current = ({total(fingers("pf_transconductor", "xgm", "gate", "tail"))}) / 2
+print half_current
+alterparam half=$&half_current
+reset
+op
+let if_node = v(ifp_int)
+print if_node
+.endc
+"""
+    return value(run("drain_voltage", body), "if_node")
+
+
+def settings():
+    """Coils and the drains' hold voltage for the front end."""
+    lo = coils()
+    lo["hold"] = drain_voltage(lo)
+    return lo
 
 
 def transconductor_noise(lo):
@@ -120,7 +200,8 @@ Hout out 0 Vsense_p 1
 set wr_singlescale
 set wr_vecnames
 op
-print @m.xgm.xm1.msky130_fd_pr__nfet_01v8[id]
+let m1_current = {total(fingers("pf_transconductor", "xgm", "gate", "tail"))}
+print m1_current
 ac {grid}
 let gain_real = real(i(Vsense_p))
 let gain_imag = imag(i(Vsense_p))
@@ -131,7 +212,7 @@ wrdata gm_noise.txt onoise_spectrum
 .endc
 """
     log = run("gm_noise", body)
-    current = value(log, "@m.xgm.xm1.msky130_fd_pr__nfet_01v8[id]")
+    current = value(log, "m1_current")
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     gain_table = signals.read_table(folder / "gm_gain.txt")
     noise_table = signals.read_table(folder / "gm_noise.txt")
@@ -170,19 +251,20 @@ Xdrv buf_p buf_n lo_p lo_n vdd 0 pf_lo_driver
 
 def gate_step(lo, current):
     """The DC current into rf_dc that raises M1's current by 1%, from two operating points."""
-    body = front_end(lo) + """
+    m1 = total(fingers("pf_transconductor", "xgm", "gate", "tail"))
+    body = front_end(lo) + f"""
 .param extra=0
-Igate 0 rf_dc {extra}
-Vlo_p lo_p 0 {vdd}
+Igate 0 rf_dc {{extra}}
+Vlo_p lo_p 0 {{vdd}}
 Vlo_n lo_n 0 0
 .control
 op
-let m1_base = @m.xgm.xm1.msky130_fd_pr__nfet_01v8[id]
+let m1_base = {m1}
 print m1_base
 alterparam extra=1u
 reset
 op
-let m1_step = @m.xgm.xm1.msky130_fd_pr__nfet_01v8[id]
+let m1_step = {m1}
 print m1_step
 .endc
 """
@@ -200,22 +282,29 @@ def commutation(lo, current):
     is the change of the pair's differential channel current over the mean change of M1's channel current.
     """
     step = gate_step(lo, current)
-    devices = " ".join(f"@m.{name}.msky130_fd_pr__nfet_01v8[id]" for name in ("xsw.xm2", "xsw.xm3", "xgm.xm1"))
-    body = front_end(lo) + lo_chain() + f"""
+    groups = {
+        "p": fingers("pf_switch_pair", "xsw", "lo_p", "ifp_int"),
+        "n": fingers("pf_switch_pair", "xsw", "lo_n", "ifn_int"),
+        "m1": fingers("pf_transconductor", "xgm", "gate", "tail"),
+    }
+    vectors = [f"{prefix}[id]" for group in groups.values() for prefix, _ in group]
+    saturation = f"{groups['m1'][0][0]}[vdsat]"
+    probes = " ".join(["v(lo_p) v(lo_n) v(tail) v(source)", saturation] + vectors)
+    body = front_end(lo, loaded=True) + lo_chain() + f"""
 .param extra=0
 Igate 0 rf_dc {{extra}}
 .option reltol=1e-6 abstol=1e-13
 .control
 set wr_singlescale
 set wr_vecnames
-save lo_p lo_n {devices}
+save {probes}
 tran {STEP} {SETTLE + PERIODS / F_LO} 0 {STEP}
-wrdata pair_base.txt v(lo_p) v(lo_n) {devices}
+wrdata pair_base.txt {probes}
 alterparam extra={step}
 reset
-save lo_p lo_n {devices}
+save {probes}
 tran {STEP} {SETTLE + PERIODS / F_LO} 0 {STEP}
-wrdata pair_step.txt v(lo_p) v(lo_n) {devices}
+wrdata pair_step.txt {probes}
 .endc
 """
     run("pair", body)
@@ -223,34 +312,81 @@ wrdata pair_step.txt v(lo_p) v(lo_n) {devices}
     base, stepped = signals.read_table(folder / "pair_base.txt"), signals.read_table(folder / "pair_step.txt")
     length = PERIODS / F_LO
 
-    def channel(table, device):
-        return signals.window(table["time"], table[f"@m.{device}.msky130_fd_pr__nfet_01v8[id]"], SETTLE, length, 2000)
+    def trace(table, name):
+        return signals.window(table["time"], table[name], SETTLE, length, 2000)
 
-    grid, base_p = channel(base, "xsw.xm2")
-    _, base_n = channel(base, "xsw.xm3")
-    _, base_m1 = channel(base, "xgm.xm1")
-    _, step_p = channel(stepped, "xsw.xm2")
-    _, step_n = channel(stepped, "xsw.xm3")
-    _, step_m1 = channel(stepped, "xgm.xm1")
+    def channel(table, group):
+        sums = [sign * trace(table, f"{prefix}[id]")[1] for prefix, sign in groups[group]]
+        return trace(table, "v(lo_p)")[0], np.sum(sums, axis=0)
+
+    grid, base_p = channel(base, "p")
+    _, base_n = channel(base, "n")
+    _, base_m1 = channel(base, "m1")
+    _, step_p = channel(stepped, "p")
+    _, step_n = channel(stepped, "n")
+    _, step_m1 = channel(stepped, "m1")
     change = float(np.mean(step_m1 - base_m1))
     if not 0.005 < change / float(np.mean(base_m1)) < 0.02:
         raise BenchError(f"M1's current changed by {100 * change / float(np.mean(base_m1)):.2f}%, not near 1%")
     p = ((step_p - step_n) - (base_p - base_n)) / change
     np.savetxt(folder / "p_of_t.csv", np.column_stack([grid, p]), delimiter=",", header="time,p", comments="")
 
-    _, lo_p = signals.window(base["time"], base["v(lo_p)"], SETTLE, length, 2000)
-    _, lo_n = signals.window(base["time"], base["v(lo_n)"], SETTLE, length, 2000)
+    lo_p, lo_n = trace(base, "v(lo_p)")[1], trace(base, "v(lo_n)")[1]
     near = np.abs(lo_p - lo_n) < 0.02 * np.max(np.abs(lo_p - lo_n))
     if not near.any():
         raise BenchError("lo_p and lo_n never cross")
     crossing = float(np.mean((lo_p + lo_n)[near] / 2))
-    total = base_p + base_n
-    both = float(np.mean(np.minimum(base_p, base_n) > 0.1 * total))
-    return grid, p, crossing, both
+    both_sum = base_p + base_n
+    both = float(np.mean(np.minimum(base_p, base_n) > 0.1 * both_sum))
+    margin = trace(base, "v(tail)")[1] - trace(base, "v(source)")[1] - trace(base, saturation)[1]
+    monitors = {
+        "tail_margin_v": float(np.min(margin)),
+        "least_switch_share": float(np.min(both_sum) / np.mean(base_m1)),
+        "m1_current_ma": float(np.mean(base_m1) * 1e3),
+    }
+    return grid, p, crossing, both, monitors
 
 
-def switch_noise(current, crossing):
+def converted_current(lo):
+    """The pair's differential channel current at the IF over M1's channel current at the RF, from one transient with
+    a small RF tone through the real input network and the LO chain running.
+
+    The tail swings at twice the LO, and through M1's gate-drain capacitance and the input network it puts a current
+    into M1 at 2 f_LO - f_RF, which the pair converts to the same IF. A p(t) from a DC step cannot see that term,
+    so the conversion's own coefficient is taken here. The window is the 20 ns common period of RF, LO and IF.
+    """
+    groups = {
+        "p": fingers("pf_switch_pair", "xsw", "lo_p", "ifp_int"),
+        "n": fingers("pf_switch_pair", "xsw", "lo_n", "ifn_int"),
+        "m1": fingers("pf_transconductor", "xgm", "gate", "tail"),
+    }
+    vectors = " ".join(f"{prefix}[id]" for group in groups.values() for prefix, _ in group)
+    difference = total(groups["p"]) + " - (" + total(groups["n"]) + ")"
+    body = front_end(lo, loaded=True).replace("Vemf emf 0 dc 0 ac 1", f"Vemf emf 0 sin(0 {2 * TONE} {F_RF})")
+    body += lo_chain() + f"""
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+save {vectors}
+tran 1p {TONE_START + TONE_LENGTH} 0 5p
+let if_current = {difference}
+let m1_current = {total(groups["m1"])}
+wrdata tone.txt if_current m1_current
+.endc
+"""
+    run("tone", body)
+    table = signals.read_table(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "tone.txt")
+    at_if = signals.tone(table["time"], table["if_current"], F_IF, TONE_START, TONE_LENGTH)
+    at_rf = signals.tone(table["time"], table["m1_current"], F_RF, TONE_START, TONE_LENGTH)
+    if abs(at_rf) == 0:
+        raise BenchError("M1 carries no current at the RF")
+    return abs(at_if) / abs(at_rf), abs(at_rf) / TONE, abs(at_if) / TONE
+
+
+def switch_noise(lo, current, crossing):
     """Differential output noise current of the pair with both gates at the crossing, and one switch's gm there."""
+    gm = " + ".join(f"abs({prefix}[gm])" for prefix, _ in fingers("pf_switch_pair", "xsw", "lo_p", "ifp_int"))
     body = f"""
 Itail tail 0 {current}
 Vlo_p lo_p 0 dc {crossing} ac 1
@@ -258,12 +394,13 @@ Vlo_n lo_n 0 {crossing}
 Xsw tail lo_p lo_n drain_p drain_n 0 pf_switch_pair
 Vsense_p drain_p hold 0
 Vsense_n drain_n hold 0
-Vhold hold 0 {{vdd - 0.4}}
+Vhold hold 0 {lo['hold']}
 Hp half 0 Vsense_p 1
 Hn out half Vsense_n -1
 .control
 op
-print @m.xsw.xm2.msky130_fd_pr__nfet_01v8[gm]
+let gm_switch = {gm}
+print gm_switch
 noise v(out) Vlo_p lin 1 {F_IF} {F_IF}
 setplot noise1
 let s_switch = onoise_spectrum^2
@@ -271,7 +408,7 @@ print s_switch
 .endc
 """
     log = run("switch_noise", body)
-    return value(log, "s_switch"), value(log, "@m.xsw.xm2.msky130_fd_pr__nfet_01v8[gm]")
+    return value(log, "s_switch"), value(log, "gm_switch")
 
 
 def driver_noise(crossing):
@@ -308,14 +445,7 @@ Iref vdd iref 100u
 Xbias iref ib_gm vbn vbp vdd 0 pf_bias
 Ip ifp_int 0 dc {current / 2} ac 0.5
 In ifn_int 0 dc {current / 2} ac -0.5
-Xload ifp_int ifn_int ifp ifn vbn vdd 0 pf_load
-Vlow low 0 0
-Xdac ifp_int ifn_int low low low low low low vbn vdd 0 pf_trim_dac
-Xcmp ifp ifn low decision vbp vdd 0 pf_comparator
-Cp ifp 0 1p
-Cn ifn 0 1p
-Rif ifp ifn 10k
-.control
+{if_load()}.control
 ac lin 1 {F_IF} {F_IF}
 let z_if = mag(v(ifp) - v(ifn))
 let z_internal = mag(v(ifp_int) - v(ifn_int))

@@ -8,30 +8,32 @@ import sys
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE / "post"))
-from blockruns import (BenchError, F_LO, ROOT, check_environment, coils, commutation, fold, load_noise,  # noqa: E402
-                       run, signals, transconductor_noise)
+from blockruns import (BenchError, F_LO, ROOT, check_environment, commutation, converted_current, fold,  # noqa: E402
+                       load_noise, run, settings, signals, transconductor_noise)
 import conversion  # noqa: E402
 import mixer  # noqa: E402
 
 
 def transistor_deck():
-    """The conversion deck as it stands, less its title, its supply parameter, its end and the leaf cells, which
-    signoff's netlist and the block runs' coil include already give."""
+    """The conversion deck as it stands, less its title and end, with its includes made absolute; the leaf cells
+    that its body includes are dropped, because signoff's netlist and the block runs' coil include give them."""
     lines = (HERE / "conversion.sp").read_text().splitlines()[1:]
-    kept = [line for line in lines
-            if not re.match(r"\s*\.(lib|end\b|param\s+vdd\b|include\s+spice/pf_)", line, re.I)]
-    text = "\n".join(kept)
+    kept = [line for line in lines if not re.match(r"\s*\.end\b", line, re.I)]
+    body = (HERE / "conversion_body.sp").read_text().splitlines()
+    body = [line for line in body if not re.match(r"\s*\.(lib|include\s+spice/pf_)", line, re.I)]
+    text = "\n".join(kept).replace(".include benches/conversion_body.sp", "\n".join(body))
     return text.replace(".include spice/puck_fold.sp", f".include {ROOT}/spice/puck_fold.sp")
 
 
 def main():
     try:
         check_environment()
-        lo = coils()
+        lo = settings()
         current, _, _, gm_port = transconductor_noise(lo)
-        grid, p, _, _ = commutation(lo, current)
+        grid, p, _, _, _ = commutation(lo, current)
         times, values = fold.whole_periods(grid, p, 1 / F_LO)
-        _, c1 = fold.fold_factor(times, values, 1 / F_LO)
+        _, c1_step = fold.fold_factor(times, values, 1 / F_LO)
+        c1, gm_tone, _ = converted_current(lo)
         z_pins, _, z_internal = load_noise(current)
         model_db = mixer.conversion_gain_db(c1, gm_port, z_internal, z_pins / z_internal)
 
@@ -41,7 +43,10 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
     print(f"c1 = {c1:.5f}")
+    print(f"c1_step = {c1_step:.5f}")
+    print(f"tone_to_step_db = {signals.db20(c1 / c1_step):.4f}")
     print(f"gm_port_s = {gm_port:.5f}")
+    print(f"gm_port_tone_s = {gm_tone:.5f}")
     print(f"z_if_ohm = {z_internal:.3f}")
     print(f"follower_gain = {z_pins / z_internal:.4f}")
     print(f"cvg_model_db = {model_db:.4f}")

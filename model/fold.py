@@ -95,11 +95,16 @@ def output_noise(c, tail, s_gm, z_if, extra=0.0):
     return z_if ** 2 * total + extra
 
 
-def noise_factor(c, tail, s_gm, s_src, z_if, extra=0.0):
-    """SSB noise factor: output noise over the part that the source makes through c_1 at the RF."""
-    if s_src <= 0 or abs(c[1]) == 0:
+def noise_factor(c, tail, s_gm, s_src, z_if, extra=0.0, signal=None):
+    """SSB noise factor: output noise over the part that the source makes at the RF.
+
+    The source's part is converted by signal, the pair's IF current per unit of M1's RF current, which is |c_1|
+    unless a run with an RF tone gives it.
+    """
+    signal = abs(c[1]) if signal is None else abs(signal)
+    if s_src <= 0 or signal == 0:
         raise WaveformError("no source noise or no fundamental")
-    return output_noise(c, tail, s_gm, z_if, extra) / (z_if ** 2 * abs(c[1]) ** 2 * s_src)
+    return output_noise(c, tail, s_gm, z_if, extra) / (z_if ** 2 * signal ** 2 * s_src)
 
 
 def main(argv=None):
