@@ -111,3 +111,13 @@ def test_command_refuses_bad_input(case, message):
     assert result.returncode != 0
     assert message in result.stderr
     assert "fold_factor" not in result.stdout
+
+
+def test_noise_factor_takes_the_tone_coefficient_for_the_signal():
+    c = np.array([0.0, 0.5, 0.0, 0.1])
+    s_gm = [1.0] + [(1.0, 1.0)] * 3
+    plain = fold.noise_factor(c, 0.0, s_gm, 0.25, 100.0)
+    assert fold.noise_factor(c, 0.0, s_gm, 0.25, 100.0, signal=0.25) == pytest.approx(4 * plain)
+    assert fold.noise_factor(c, 0.0, s_gm, 0.25, 100.0, signal=-0.5) == pytest.approx(plain)
+    with pytest.raises(fold.WaveformError):
+        fold.noise_factor(c, 0.0, s_gm, 0.25, 100.0, signal=0.0)
