@@ -132,3 +132,72 @@ A second reading of the plan and the specification found one more case.
        quiet.
      - RTL bench ``tests/rtl/pf_cal_tb.sv`` (row ``logic_bench``): idle until start, late start, repeated starts,
        reset during a search. The system decks raise start after the ramp.
+
+Review of the first build
+-------------------------
+
+The landed schematic design was driven with inputs outside the benches' nominal ones, at single corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1-1
+     - serious
+     - The model bench at ff_cold with 40 fF more on the tail and 20 fF more on each switch gate read
+       cvg_error_db = +1.16 dB. p(t) from a DC step of M1's gate misses the current that M1 carries at
+       2 f_LO - f_RF, which the pair converts to the same IF and which subtracts from the signal. The NF estimate's
+       signal term shared the error.
+     - c1 is now the pair's differential IF channel current over M1's RF channel current, from one transient with a
+       1 mV available RF tone through the real input network, the LO chain running and the top's IF load on the
+       drains. With the drains held at a fixed voltage the image current was 3.6% of the RF current at ff_cold, and
+       with the IF load 10.7%, as in the whole circuit, so the load stays in that run. The NF estimate's signal term
+       uses the same c1 (``c1_tone``). The circuit was not changed for this case.
+     - Row ``model_agreement`` at every corner (bench ``model``, which also prints ``tone_to_step_db``, the tone c1
+       over the step c1). Schematic runs of the change read -0.31, -0.53, -0.58 and -0.01 dB at tt, ss_cold, ss_hot
+       and ff_cold. The rest of the error is Gm_port from the AC run with one switch held on, which reads 0.1 to
+       0.7 dB under M1's RF current with the LO running (``gm_port_tone_s``).
+   * - R1-2
+     - moderate
+     - The NF estimate counts the LO driver's noise at the crossing but not that of ``pf_lo_input``.
+     - Not built yet. The input stages are to be counted as timing jitter referred to the switch gates.
+     - Open, listed in ``signoff/pending``.
+   * - R1-3
+     - serious
+     - At ss_cold the chain lost conversion below 0.35 V of LO a side (-17.9 dB at 0.3 V), and with the drawn cells
+       it converted nothing at 0.2 V (-28.8 dB). The first inverter sat near threshold at 1.62 V and -40 C and gained
+       about 1.15 at 2.5 GHz, and the second inverter's trip point lay above the first one's bias.
+     - ``pf_lo_input``'s first two stages now use nfet_01v8_lvt at one p/n ratio, so the second trips on the first
+       one's bias, and the first stage is three times the second. The overlap comes from the third stage (n 8 um,
+       p 5 um).
+     - Project row ``lo_level_margin`` at every corner (bench ``lo_level``: CVG at 0.4 V less CVG at 0.2 V, within
+       1 dB). At ss_cold on the schematic it read -0.03 dB. Start-up (5.2 ns, ss_cold) and phase margin (88.6 deg,
+       ss_hot) were rerun on the schematic.
+
+Changes after the first build
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - No.
+     - Severity
+     - Case
+     - Change
+     - Covered by
+   * - A-1
+     - moderate
+     - Drawing the 2 pF DC block, the gate feed and level-shift resistors and the bias mirrors beside M1 would make
+       the drawn transconductor mostly passives that need no matching with M1, and res_high_po and the MIM would add
+       extraction cases with no bearing on M1's tracking.
+     - ``pf_transconductor`` holds M1, its replica M2 and the replica's drain switch M3, drawn in one array. The DC
+       block, resistors and mirrors moved unchanged to the undrawn cell ``pf_gm_bias``, which keeps its schematic.
+       The wire estimates of the drawn cells moved to the nets between cells in the top.
+     - Row ``replica_tracking`` of the transconductor's analog configuration (M1 over replica within 2% of 17.5,
+       resistance extracted). Every row of the main configuration simulates the split.

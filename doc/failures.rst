@@ -57,6 +57,14 @@ Weak driver nfet
    Weakening the driver's nfet also raised the crossing, but its falling edge reached 98 ps at tt, at the edge limit.
    It was not taken.
 
+Chain stalled at 0.2 V of LO at ss_cold
+   With the bench's LO lowered to 0.2 V a side, the chain converted nothing at ss_cold (CVG -28.8 dB against 26.4 dB
+   at 0.4 V). The self-biased first inverter sat near threshold at 1.62 V and -40 C and gained about 1.15 at
+   2.5 GHz, and the second inverter's higher trip point (p/n of 3) was never reached. The first two stages now use
+   nfet_01v8_lvt at one p/n ratio, with the first stage three times the second. A first try with only the low
+   threshold nfets squared 0.2 V but left the switches' overlap at 0.31 of M1's current. The third stage now sets the
+   overlap alone (n 8 um, p 5 um).
+
 IF path and trim
 ----------------
 
@@ -89,6 +97,48 @@ Quasi-static c1 low by 1.2 dB
    gate bias, so that M1's current differs by 1% as the plan defines it. The error is now -0.68 to +0.98 dB over the
    four corners (schematic). A small RF current added at the common source was also tried, and gave c1 above 2/pi
    at ff_cold, because the common-source node keeps charge from one half period to the next.
+
+Conversion coefficient with the drains held
+   With c1 taken from a run with an RF tone but the pair's drains held by a voltage source, the model read +1.21 dB
+   over the transistors at ff_cold (schematic). M1's current at 2 f_LO - f_RF was 3.6% of its RF current there,
+   against 10.7% in the whole circuit, where the drains sit on the IF load. The tone run now has the top's IF load
+   on the drains, and the error at ff_cold is -0.01 dB.
+
+Layout
+------
+
+Dummy fingers kept by LVS
+   The switch pair's dummies first had their gates on vss and both sides on tail. LVS keeps a dummy unless its gate,
+   source and drain share one net, so it found a third device. The dummy gates are now on tail.
+
+Local interconnect necks
+   The li that joined each dummy's gate pad to its end strip made an L with a neck under 0.17 um (li.1). The pad's
+   li now covers the strip's li column.
+
+Implant gap at the diffusion breaks
+   The 0.30 um breaks between M1 and its replica left the nsdm edges 0.05 um apart (nsdm.1 asks 0.38 um). One nsdm
+   now covers the whole row.
+
+Replica drain switch too weak at ss_cold
+   With the tail at 0.7 V, M3 (3 um, gate at 1.62 V) could lift the replica's drain only to about 0.58 V at ss_cold,
+   and the replica bench read -18.6%. The bench now puts the tail at vdd - 1.1 V, as in the product (0.56 V at
+   ss_cold, 0.95 V at ff_cold).
+
+Replica strips reversed
+   The replica's source strips first lay outside, shared with dummies, so each carried one finger's current where
+   M1's carry two. The resistive extraction read the ratio 1.8 to 2.1% low. The source strip is now in the middle.
+
+Model current depends on the finger count
+   At the same 4 um a finger the kit's ss and ff models give a current that depends on nf, so the schematic's ratio
+   of nf=35 to nf=2 is off by +1.97% at ss_cold and -2.03% at ff_cold. The extraction has single fingers, which
+   track. M1 as 35 extracted fingers carries up to 10% less than one nf=35 device at the same bias, which the replica
+   corrects.
+
+Match lost on extraction
+   With the drawn cells extracted, S11 at tt read -7.1 dB with the schematic's coils (Lg 20.3 nH, Ls 0.15 nH), and
+   CVG fell from 25.1 to 22.7 dB. M1's gate capacitance rose from 173 to 198 fF and the tail's from 80 to 137 fF.
+   The coils were tuned once at tt with the LO running to Lg 17.5 nH and Ls 0.3 nH (S11 -34.9 dB at tt, -17.4 dB
+   at ff_cold, -19.0 dB at ss_hot and -25.9 dB at ss_cold in the tuning runs) and are held there.
 
 Benches
 -------

@@ -76,14 +76,46 @@ What CI runs (the Python and RTL tests, then `signoff run` on each configuration
 
 The sign-off tool `signoff` must be installed; the project does not contain it. Only the verdict SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the list `signoff/pending`, which CI prints first.
-Other tools used: ngspice 45, Icarus Verilog, Python 3 with NumPy and pytest, and the SKY130 PDK under `$PDK_ROOT`.
-The datasheet's plot is drawn by `doc/plot_system.py` with Matplotlib, which CI does not run or install.
+Other tools used: ngspice 45, Icarus Verilog, Magic and Netgen (through `signoff`), Python 3 with NumPy, pytest and
+gdstk (installed by `.ci/run` with pip), and the SKY130 PDK under `$PDK_ROOT`.
+The datasheet's plot is drawn by `doc/plot_system.py` with Matplotlib, which CI does not run or install. The
+pictures of the drawn cells (`doc/layout_*.png`) are drawn from the GDS by `doc/plot_layout.py` with the klayout
+module of `$PYTHON_EXE`, also outside CI.
+
+## Layout
+
+The core is drawn by one gdstk script, `layout/core.py` (`make layout`), which writes `build/gds/CELL.gds` for
+pf_transconductor, pf_switch_pair and pf_lo_driver. GDS is not committed. The transconductor is one row of 4 um
+fingers: a dummy, 18 fingers of M1, the two fingers of the replica between diffusion breaks, 17 fingers of M1 and a
+dummy, with every gate contacted at both ends and the source and tail on met2 bands doubled on met3. The replica's
+drain switch sits above it. The DC block, the gate feed, the level shift and the mirrors of the transconductor's bias
+are in the undrawn cell pf_gm_bias (design review row A-1). The switch pair is one diffusion of eight finger pairs in
+the order A B B A A B B A with a dummy at each end, lo_p's gate bus above and lo_n's below as mirror images, and the
+drain and tail bands placed symmetrically about the diffusion's centre line. The driver's two phases are mirror
+images about the cell's centre.
+
+Each drawn cell has a configuration of kind analog with DRC, LVS, extraction and one row on the cell alone:
+
+| configuration | row | limit | corners |
+|---|---|---|---|
+| `signoff/pf_transconductor.toml` | M1's current over the replica's, less 17.5, resistance extracted | within 2% | tt, ss_cold, ff_cold |
+| `signoff/pf_switch_pair.toml` | lo_p against lo_n gate capacitance, ifp_int against ifn_int drain capacitance | within 1% each | tt, ss_cold, ff_cold |
+| `signoff/pf_lo_driver.toml` | 10-90% edge at the drawn switch gates | 100 ps (tt, ff_cold), 150 ps (ss_cold) | tt, ss_cold, ff_cold |
+
+Figures from the working runs of these configurations on the extracted cells: the replica ratio error is +0.35%
+(tt), +0.29% (ss_cold) and +0.54% (ff_cold); the gate capacitance difference is 0.14% and the drain difference
+0.04% (tt); the edge is 48.4 ps at tt, 59.9 ps at ss_cold and 36.9 ps at ff_cold. The switch pair's configuration
+holds the planted layout fault, a finger pair of lo_p drawn with its gate heads on the lo_n side, which LVS catches.
+M1's gate resistance is not in the capacitance-only extraction of the main configuration. Magic's resistive
+extraction of the transconductor reads 9.9 ohm at the gate port, but it lumps each finger's poly, so the distributed
+value is lower. It is not simulated in any row.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a cell, the coil model and the top `puck_fold.sp` |
+| `layout/` | `core.py`, the gdstk script of the drawn core |
 | `rtl/` | `pf_cal.sv`, the calibration search |
 | `benches/` | the decks and command benches that sign-off runs, with their measurement scripts in `benches/post/` |
 | `benches/blocks/` | block testbenches used while sizing |
