@@ -6,8 +6,9 @@ receiver of a short-range radio. It converts RF at 2.45 GHz with a 2.5 GHz LO to
 power-up the logic ``pf_cal`` searches the code of a sign-magnitude current DAC that cancels the IF offset, with the
 LO running and the RF input quiet.
 
-Status: every figure on this sheet comes from schematic netlists with estimated wire loads. No block is drawn yet, so
-no figure comes from an extracted layout. Every NF figure is an estimate from .noise folded through the commutation
+Status: every figure on this sheet comes from schematic netlists with estimated wire loads, from runs made before the
+core was drawn. The core is now drawn, and the figures of the extracted core, with the coils retuned on it, are in the
+README's results table. This sheet has not been redrawn from them yet. Every NF figure is an estimate from .noise folded through the commutation
 function p(t); ngspice has no periodic noise analysis.
 
 Pins

@@ -55,7 +55,7 @@ power 18 s, noise 20 s, model 40 s, system 150 s, lo_start 6 s, lo_loop 2 s, cal
 cores. The whole
 `signoff run` took 21 minutes on 8 cores, of which the 37 runs of the system benches are most.
 
-The crossings of the specification's ranges outside the four corners (ss and ff hot at low supply with high res, ss
+`make crossings` has not been rerun since the core was drawn, so its record below is of the schematic. The crossings of the specification's ranges outside the four corners (ss and ff hot at low supply with high res, ss
 cold at low supply with low res, ff cold at high supply with low res, sf and fs) are run by `make crossings`, outside
 CI, which records its results in `crossings/results.md`. Its run at commit 1582f99 (schematic, no mismatch) met every
 row in all 36 runs; its lowest conversion gain was 24.33 dB (ss cold, low res), its highest NF estimate 6.54 dB (ss
