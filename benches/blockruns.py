@@ -65,10 +65,11 @@ def value(log, name):
 
 
 def fingers(cell, instance, gate, drain):
-    """The devices of a cell in signoff's netlist whose gate is on a net, as vector prefixes with the sign that turns
-    each one's [id] into channel current from the drain net named here.
+    """The devices of a cell in signoff's netlist whose gate is on a net and whose channel reaches the drain net named
+    here, as vector prefixes with the sign of each one's [id].
 
-    Drawn cells come back from extraction as single fingers, named and oriented as Magic found them.
+    Drawn cells come back from extraction as single fingers, named and oriented as Magic found them. BSIM4 reports
+    [id] in the direction that the channel conducts, whichever terminal the netlist names first, so every sign is +1.
     """
     text = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     text = re.sub(r"\n\+", " ", text)
@@ -85,7 +86,7 @@ def fingers(cell, instance, gate, drain):
             continue
         if drain not in (nodes[0], nodes[2]) or nodes[0] == nodes[2]:
             raise BenchError(f"{cell}: {name} on {gate} does not reach {drain}")
-        devices.append((f"@m.{instance}.{name}.m{model}", 1 if nodes[0] == drain else -1))
+        devices.append((f"@m.{instance}.{name}.m{model}", 1))
     if not devices:
         raise BenchError(f"{cell} has no device on {gate}")
     return devices
