@@ -20,35 +20,35 @@ preamplified latch comparator, cancels the offset while the LO runs and the RF i
 
 ## Results
 
-The figures below come from one `signoff run signoff/puck_fold.toml` of commit 6654194, on schematic netlists
-with estimated wire loads at the four corners of the specification (tt; ss_cold: ss, 1.62 V, -40 C, high res and
-cap; ss_hot: ss, 1.62 V, 85 C, low; ff_cold: ff, 1.98 V, -40 C, high). No block is drawn yet, so no figure comes from
-an extracted layout, and the rows that name an extracted core are judged on the schematic until then. The verdict of
-that run was SIGNOFF PASS on the schematic. Every NF figure is an estimate from .noise folded through p(t).
+The figures below come from the `signoff run signoff/puck_fold.toml` of the clean-clone CI run of commit 3b393a7
+(the commit that sums the extracted fingers' currents with one sign), read from its bench logs, at the four corners of
+the specification (tt; ss_cold: ss, 1.62 V, -40 C, high res and cap; ss_hot: ss, 1.62 V, 85 C, low; ff_cold: ff,
+1.98 V, -40 C, high). pf_transconductor, pf_switch_pair and pf_lo_driver are simulated from their extracted layouts
+(capacitance only), the other cells from their schematics with wire estimates. The verdict of that run is what CI
+printed for it. Every NF figure is an estimate from .noise folded through p(t).
 
 | row | limit | tt | worst | worst at | source |
 |---|---|---|---|---|---|
-| conversion gain | >= 8 dB | 25.02 dB | 23.07 dB | ss_hot | schematic |
-| IF roll-off, 100 MHz less 50 MHz | within +-3 dB | -0.74 dB | -1.00 dB | ss_cold | schematic |
-| S11 at 2.45 GHz, LO running | <= -8 dB | -17.1 dB | -12.8 dB | ff_cold | schematic |
-| SSB NF (estimate) | <= 17 dB | 5.77 dB | 6.78 dB | ss_hot | schematic |
-| SSB NF at typical (estimate, stretch row) | <= 12 dB | 5.77 dB | | | schematic |
-| IF offset after calibration, 8 mismatch samples a corner | <= 10 mV | 2.47 mV | 2.47 mV | tt sample 5 | schematic |
-| IF offset at code 0, reported | none | 11.8 mV | 24.1 mV | ss_cold | schematic |
-| power, DAC at full scale, IREF included | <= 16 mW | 10.01 mW | | | schematic |
-| model CVG less transistor CVG | within +-1 dB | +0.05 dB | +0.98 dB | ff_cold | model and schematic |
-| whole circuit calibrates, then converts | >= 8 dB | 25.02 dB | 23.07 dB | ss_hot | schematic |
-| LO start-up after the supply ramp | <= 100 ns | 4.8 ns | 8.4 ns | ss_cold | schematic |
-| phase margin of the LO input's self-bias loop | >= 60 deg | 88.6 deg | 82.4 deg | ss_hot | schematic |
-| calibration with the LO and start 100 ns late, 4 samples | <= 10 mV | | 2.09 mV | ss_cold | schematic |
-| RTL bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus |
-| setup and hold slack of the routed logic, slow and fast, 5% derate | >= 0 ns | 4.65, 0.081 ns | | | routed netlist |
-| routing violations of the routed logic | 0 | 0 | | | routed layout |
+| conversion gain | >= 8 dB | 22.94 dB | 20.89 dB | ss_hot | extracted core |
+| IF roll-off, 100 MHz less 50 MHz | within +-3 dB | -0.81 dB | -1.06 dB | ss_cold | extracted core |
+| S11 at 2.45 GHz, LO running | <= -8 dB | -33.7 dB | -18.3 dB | ff_cold | extracted core |
+| SSB NF (estimate) | <= 17 dB | 6.59 dB | 7.31 dB | ss_hot | extracted core |
+| IF offset after calibration, 8 mismatch samples a corner | <= 10 mV | | 3.08 mV | ss_cold sample 6 | extracted core |
+| IF offset at code 0, reported | none | | 13.5 mV | ss_cold sample 7 | extracted core |
+| power, DAC at full scale, IREF included | <= 16 mW | 10.56 mW | | | extracted core |
+| model CVG less transistor CVG | within +-1 dB | -0.19 dB | -0.48 dB | ss_hot | model and extracted core |
+| whole circuit calibrates, then converts | >= 8 dB | | 20.85 dB | ss_hot sample 7 | extracted core |
+| LO start-up after the supply ramp | <= 100 ns | 3.6 ns | 5.2 ns | ss_cold | extracted core |
+| phase margin of the LO input's self-bias loop | >= 60 deg | 93.9 deg | 87.0 deg | ss_cold | extracted core |
+| CVG at 0.4 V of LO less CVG at 0.2 V | within +-1 dB | -0.01 dB | -0.03 dB | ff_cold | extracted core |
 
-Monitors of the same run, with the budgets of the plan: the least sum of the two switches' channel currents over an
-LO period is 0.65 of M1's current at tt and 0.65 at ss_cold (budget 0.5), the least margin of M1's drain above its
-saturation voltage is 0.58 V at tt and 0.42 V at ss_cold (budget 0.1 V), and the conversion gain at 2 mV differs from
-that at 1 mV by at most 0.02 dB. Supply power is 10.0 mW at tt against a budget of 12.2 mW.
+The model's error at the other corners is -0.35 dB (ss_cold) and +0.11 dB (ff_cold). The rows of the logic (RTL
+bench, reset test, slack and routing of pf_cal) are unchanged by the drawn core and are judged in the same run.
+
+Monitors of the same run, now printed by the noise bench from its commutation run with the IF load on the drains:
+the least sum of the two switches' channel currents over an LO period is 0.76 of M1's current at tt and 0.74 at
+ss_cold (budget 0.5), and the least margin of M1's drain above its saturation voltage is 0.62 V at tt and 0.45 V at
+ss_cold (budget 0.1 V). The figures of earlier runs in the paragraphs below are of the schematic.
 
 CPU time of one run at one thread, timed once at tt while the benches were built (rounded): conversion about 30 s,
 power 18 s, noise 20 s, model 40 s, system 150 s, lo_start 6 s, lo_loop 2 s, cal_logic 1 s, and cal_flow 90 s on 4
