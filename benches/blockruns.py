@@ -4,15 +4,13 @@ import os
 import pathlib
 import re
 import subprocess
-import sys
 
 import numpy as np
 
+from measure import signals
+from model import fold
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "model"))
-import fold  # noqa: E402
-from measure import signals  # noqa: E402
 
 F_LO = 2.5e9
 F_IF = 50e6

@@ -5,13 +5,12 @@ import pathlib
 import re
 import sys
 
+from benches.blockruns import (BenchError, F_LO, ROOT, check_environment, commutation, converted_current, fold,
+                               load_noise, run, settings, signals, transconductor_noise)
+from benches.post import conversion
+from model import mixer
+
 HERE = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
-sys.path.insert(0, str(HERE / "post"))
-from blockruns import (BenchError, F_LO, ROOT, check_environment, commutation, converted_current, fold,  # noqa: E402
-                       load_noise, run, settings, signals, transconductor_noise)
-import conversion  # noqa: E402
-import mixer  # noqa: E402
 
 
 def transistor_deck():

@@ -4,14 +4,12 @@
 Every figure printed here is an estimate, because ngspice has no periodic noise analysis.
 """
 import math
-import pathlib
 import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from blockruns import (BenchError, F_LO, HARMONICS, check_environment, commutation, converted_current,  # noqa: E402
-                       driver_noise, fold, load_noise, settings, signals, switch_noise, transconductor_noise)
+from benches.blockruns import (BenchError, F_LO, HARMONICS, check_environment, commutation, converted_current,
+                               driver_noise, fold, load_noise, settings, signals, switch_noise, transconductor_noise)
 
 
 def main():

@@ -7,8 +7,7 @@ import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
-import fold  # noqa: E402
+from model import fold
 
 CASES = ROOT / "tests" / "cases"
 PERIOD = fold.LO_PERIOD
@@ -80,8 +79,8 @@ def test_extra_noise_adds_at_the_output():
 
 
 def run_command(*arguments):
-    return subprocess.run([sys.executable, str(ROOT / "model" / "fold.py"), *map(str, arguments)],
-                          capture_output=True, text=True)
+    return subprocess.run([sys.executable, "-m", "model.fold", *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True)
 
 
 def test_command_prints_factor_of_a_square_wave_file():

@@ -1,11 +1,8 @@
 import math
-import pathlib
-import sys
 
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
-import mixer  # noqa: E402
+from model import mixer
 
 
 def test_square_commutation_gives_two_over_pi_gm_rl():

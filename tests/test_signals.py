@@ -1,14 +1,12 @@
 import cmath
 import math
 import pathlib
-import sys
 
 import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-from measure import signals  # noqa: E402
+from measure import signals
 
 CASES = ROOT / "tests" / "cases"
 

@@ -4,8 +4,7 @@ import os
 import pathlib
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from conversion import AVAILABLE, F_LO, F_RF, if_gain, signals  # noqa: E402
+from benches.post.conversion import AVAILABLE, F_LO, F_RF, if_gain, signals
 
 
 def figures(folder):

@@ -4,8 +4,7 @@ import os
 import pathlib
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
-from measure import signals  # noqa: E402
+from measure import signals
 
 
 def main():

@@ -6,8 +6,7 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
-from measure import signals  # noqa: E402
+from measure import signals
 
 LO_PERIOD = 400e-12
 PERIODS = 20

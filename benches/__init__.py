@@ -1,0 +1,1 @@
+"""Benches of Puck-Fold, run as modules from the project's root (python3 -m benches.NAME)."""
