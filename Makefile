@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout test test-python test-rtl signoff system ci gmid clean crossings
+.PHONY: all rtl layout test test-python test-rtl signoff system ci gmid clean crossings operating plots
 
 all: rtl layout
 
@@ -50,3 +50,12 @@ clean:
 # each block's shortest bench at the crossings of the ranges, outside CI; writes crossings/results.md
 crossings: rtl layout
 	$(PYTHON) crossings/run.py
+
+# band edges, lo level and IREF on transistors, outside CI; writes operating/results.md
+operating: rtl layout
+	$(PYTHON) operating/run.py
+
+# the datasheet's curves from the spec folder of a sign-off run (matplotlib, outside CI)
+RUN ?= build/signoff/puck_fold/spec
+plots:
+	PYTHONPATH=. $(PYTHON) doc/plot_datasheet.py $(RUN)

@@ -2,6 +2,7 @@ conversion gain, IF roll-off and input match at 2.45 GHz
 
 .param rfamp=1m
 .param loamp=0.4
+.param frf=2.45g frf2=2.40g flo=2.5g iref_bias=100u
 .include benches/conversion_body.sp
 
 .control

@@ -14,16 +14,16 @@
 
 * supply and reference
 Vdd vdd 0 {vdd}
-Iref vdd iref 100u
+Iref vdd iref {iref_bias}
 
 * rf: two tones of equal available amplitude, behind 50 ohm
-Vrf1 rf_emf rf_mid sin(0 {2*rfamp} 2.45g)
-Vrf2 rf_mid 0 sin(0 {2*rfamp} 2.40g)
+Vrf1 rf_emf rf_mid sin(0 {2*rfamp} {frf})
+Vrf2 rf_mid 0 sin(0 {2*rfamp} {frf2})
 Rrf rf_emf rfin 50
 
 * balanced lo behind 50 ohm
-Vlop lop_emf 0 sin(0 {loamp} 2.5g)
-Vlon lon_emf 0 sin(0 {-loamp} 2.5g)
+Vlop lop_emf 0 sin(0 {loamp} {flo})
+Vlon lon_emf 0 sin(0 {-loamp} {flo})
 Rlop lop_emf lop 50
 Rlon lon_emf lon 50
 

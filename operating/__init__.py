@@ -1,0 +1,1 @@
+"""Runs of the operating conditions outside CI: band edges, LO level and IREF."""
