@@ -67,8 +67,9 @@ as a make target is recorded outside CI.
      - p(t) is the small-signal commutation function from two transients whose M1 currents differ by 1%, from
        channel currents. The conversion bench prints the least tail margin and the least i_p + i_n.
      - Benches ``noise`` and ``model`` (p(t) from a 1% step of M1's gate bias). Monitors ``tail_margin_v`` and
-       ``least_switch_share`` of bench ``conversion``, which first showed both switches off at each crossing (see
-       the design failures).
+       ``least_switch_share``, first printed by bench ``conversion``, where they showed both switches off at each
+       crossing (see the design failures), and since the drawn core by bench ``noise`` from its commutation run
+       with the IF load on the drains.
    * - DR-8
      - moderate
      - .noise gives the source 4kTR at the corner's temperature, which reads an NF near 10 dB 0.74 dB low at -40 C
@@ -82,9 +83,9 @@ as a make target is recorded outside CI.
        about 0.24 V.
      - Trip points and final skew chosen together so that the switches keep overlapping at every corner, judged on
        the waveform, with the LO path run at sf and fs outside CI.
-     - Monitor ``least_switch_share`` of bench ``conversion``, and the sf and fs runs of ``make crossings``
-       (schematic, commit 1582f99, recorded in ``crossings/results.md``): least switch share 0.63 at sf and 0.65 at
-       fs, every row met at both.
+     - Monitor ``least_switch_share`` of bench ``noise``, and the sf and fs runs of ``make crossings`` (extracted
+       core, commit f9adc43, recorded in ``crossings/results.md``): least switch share 0.75 at sf and 0.78 at fs,
+       every row met at both. The schematic run of commit 1582f99 had read 0.63 and 0.65.
    * - DR-10
      - moderate
      - With full-scale trim on one side, at ss_cold that IF node drops 0.60 V and its follower output falls below the
@@ -93,8 +94,8 @@ as a make target is recorded outside CI.
        at 0.35 V or more.
      - ``benches/blocks/dac.sp`` (drop at full scale) and the power bench, which prints ``if_node_least_v`` and
        ``if_pin_least_v`` with full-scale trim. In the ss, 85 C, 1.62 V, high res and cap run of ``make crossings``
-       (schematic, commit 1582f99, recorded in ``crossings/results.md``) the least IF pin was 0.535 V against the
-       0.35 V budget, and the least IF node 1.226 V.
+       (extracted core, commit f9adc43, recorded in ``crossings/results.md``) the least IF pin was 0.542 V against
+       the 0.35 V budget, and the least IF node 1.234 V.
    * - DR-11
      - moderate
      - 100 mV of differential LO ripple at the pins asks 0.86 mA of C_L dv/dt from a 0.5 mA follower sink, which

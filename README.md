@@ -55,12 +55,12 @@ power 18 s, noise 20 s, model 40 s, system 150 s, lo_start 6 s, lo_loop 2 s, cal
 cores. The whole
 `signoff run` took 21 minutes on 8 cores, of which the 37 runs of the system benches are most.
 
-`make crossings` has not been rerun since the core was drawn, so its record below is of the schematic. The crossings of the specification's ranges outside the four corners (ss and ff hot at low supply with high res, ss
+The crossings of the specification's ranges outside the four corners (ss and ff hot at low supply with high res, ss
 cold at low supply with low res, ff cold at high supply with low res, sf and fs) are run by `make crossings`, outside
-CI, which records its results in `crossings/results.md`. Its run at commit 1582f99 (schematic, no mismatch) met every
-row in all 36 runs; its lowest conversion gain was 24.33 dB (ss cold, low res), its highest NF estimate 6.54 dB (ss
-hot, high res), and its least IF pin with full-scale trim 0.535 V (ss hot, high res; budget 0.35 V). The power bench
-of commit 1582f99 at tt printed 1.414 V for the least IF node and 0.708 V for the least IF pin with full-scale trim.
+CI, which records its results in `crossings/results.md`. Its run at commit f9adc43 (extracted core, no mismatch) met
+every row in all 42 runs. Its lowest conversion gain was 22.11 dB (ss cold, low res), its worst S11 -25.2 dB (ff hot,
+high res), its highest NF estimate 7.66 dB (ff hot, high res), its least IF pin with full-scale trim 0.542 V (ss hot,
+high res, budget 0.35 V) and its least phase margin 85.5 deg (ss cold, low res).
 
 A short datasheet with the pins, the main figures and a plot of calibration at power-up is in `doc/datasheet.rst`.
 
