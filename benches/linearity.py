@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+"""IIP3 and input 1 dB compression of the model, with M1's cubic and the IF swing limit from block runs at the corner."""
+import concurrent.futures
+import os
+import pathlib
+import sys
+
+from benches.blockruns import (BenchError, F_IF, F_RF, TONE_LENGTH, TONE_START, check_environment, fingers,
+                               front_end, if_load, lo_chain, run, settings, signals, total, value)
+from model import linearity
+
+LEVELS = [1e-3, 5e-3, 10e-3, 20e-3, 30e-3, 40e-3, 60e-3]
+DRIVES = [0.2e-3, 2e-3, 4e-3, 5e-3, 6e-3, 7e-3, 8e-3, 10e-3, 12e-3]
+
+
+def folder():
+    return pathlib.Path(os.environ["SIGNOFF_DIR"])
+
+
+def transfer(lo):
+    """M1's channel current and the pair's differential IF current at the RF tone's frequencies, at each available
+    amplitude in LEVELS, with the input network, the loaded pair and the LO chain as in converted_current."""
+    groups = {
+        "p": fingers("pf_switch_pair", "xsw", "lo_p", "ifp_int"),
+        "n": fingers("pf_switch_pair", "xsw", "lo_n", "ifn_int"),
+        "m1": fingers("pf_transconductor", "xgm", "gate", "tail"),
+    }
+    vectors = " ".join(f"{prefix}[id]" for group in groups.values() for prefix, _ in group)
+    difference = total(groups["p"]) + " - (" + total(groups["n"]) + ")"
+    body = front_end(lo, loaded=True).replace("Vemf emf 0 dc 0 ac 1", f"Vemf emf 0 sin(0 {{2 * level}} {F_RF})")
+    body += lo_chain() + f".param level={LEVELS[0]}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    body += "option numdgt=10\n"
+    for index, level in enumerate(LEVELS):
+        # reset drops the saved device vectors, so the save line follows it
+        body += f"""alterparam level={level}
+reset
+save {vectors}
+tran 1p {TONE_START + TONE_LENGTH} 0 5p
+let if_current = {difference}
+let m1_current = {total(groups["m1"])}
+wrdata transfer_{index}.txt if_current m1_current
+"""
+    run("transfer", body + ".endc\n")
+    m1, converted = [], []
+    for index in range(len(LEVELS)):
+        table = signals.read_table(folder() / f"transfer_{index}.txt")
+        m1.append(abs(signals.tone(table["time"], table["m1_current"], F_RF, TONE_START, TONE_LENGTH)))
+        converted.append(abs(signals.tone(table["time"], table["if_current"], F_IF, TONE_START, TONE_LENGTH)))
+    return m1, converted
+
+
+def if_swing(current):
+    """The differential IF amplitude at the pins for each differential current amplitude in DRIVES at the IF, into
+    the IF nodes of the load with the followers, the DAC at code 0, the comparator input and the bench load.
+
+    The current enters about M1's half current on each side, as the pair delivers it, and is driven past the pair's
+    own range so that the followers' loss is reached.
+    """
+    body = f"""
+Vdd vdd 0 {{vdd}}
+Iref vdd iref 100u
+Xbias iref ib_gm vbn vbp vdd 0 pf_bias
+.param drive={DRIVES[0]}
+Ip ifp_int 0 sin({current / 2} {{drive / 2}} {F_IF})
+In ifn_int 0 sin({current / 2} {{-drive / 2}} {F_IF})
+{if_load()}.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+"""
+    for index, drive in enumerate(DRIVES):
+        body += f"""alterparam drive={drive}
+reset
+save v(ifp) v(ifn)
+tran 5p {TONE_START + TONE_LENGTH} 0 20p
+let if_pins = v(ifp) - v(ifn)
+wrdata swing_{index}.txt if_pins
+"""
+    run("if_swing", body + ".endc\n")
+    pins = []
+    for index in range(len(DRIVES)):
+        table = signals.read_table(folder() / f"swing_{index}.txt")
+        pins.append(abs(signals.tone(table["time"], table["if_pins"], F_IF, TONE_START, TONE_LENGTH)))
+    return pins
+
+
+def m1_current(lo):
+    """M1's DC channel current in the front end, with the pair's drains held."""
+    body = front_end(lo) + f"""
+Vlo_p lo_p 0 {{vdd}}
+Vlo_n lo_n 0 0
+.control
+op
+let m1_current = {total(fingers("pf_transconductor", "xgm", "gate", "tail"))}
+print m1_current
+.endc
+"""
+    return value(run("m1_current", body), "m1_current")
+
+
+def main():
+    try:
+        check_environment()
+        lo = settings()
+        current = m1_current(lo)
+        # the two runs share nothing, so they run side by side in two ngspice processes
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            transfer_job = pool.submit(transfer, lo)
+            swing_job = pool.submit(if_swing, current)
+            m1, converted = transfer_job.result()
+            pins = swing_job.result()
+
+        g1, g3 = linearity.fit_transfer(LEVELS, m1)
+        c1 = converted[0] / m1[0]
+        z_pins = pins[0] / DRIVES[0]
+        cvg = c1 * g1 * z_pins
+        limit = linearity.swing_limit(DRIVES, pins)
+        p1db = linearity.p1db_amplitude(g1, g3, limit, cvg)
+        p1db_gm = linearity.p1db_gm_amplitude(g1, g3)
+        iip3 = linearity.iip3_dbm(g1, g3)
+    except (BenchError, signals.MeasureError, linearity.LinearityError, OSError) as error:
+        print(f"linearity: {error}", file=sys.stderr)
+        return 1
+
+    print(f"iip3_dbm = {iip3:.3f}")
+    print(f"p1db_dbm = {linearity.dbm(p1db):.3f}")
+    print(f"g1_s = {g1:.5f}")
+    print(f"g3_s_per_v2 = {g3:.4f}")
+    if p1db_gm is None:
+        print("note: M1's transfer is expansive, so the 1 dB point comes from the IF swing limit alone")
+    else:
+        print(f"p1db_gm_dbm = {linearity.dbm(p1db_gm):.3f}")
+    print(f"if_swing_limit_mv = {1e3 * limit:.2f}")
+    print(f"p1db_if_dbm = {linearity.dbm(linearity.p1db_if_amplitude(limit, cvg)):.3f}")
+    print(f"cvg_model_db = {signals.db20(cvg):.4f}")
+    print(f"m1_current_ma = {1e3 * current:.4f}")
+    for level, current_rf, current_if in zip(LEVELS, m1, converted):
+        print(f"m1_rf_ma_at_{1e3 * level:g}mv = {1e3 * current_rf:.5f}")
+        print(f"c1_at_{1e3 * level:g}mv = {current_if / current_rf:.5f}")
+    print("note: every figure of this bench is from the model, with parameters from block runs on the extracted core")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
