@@ -1,8 +1,9 @@
 PYTHON ?= python3
+LINEARITY_OUT ?= build/linearity
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout test test-python test-rtl signoff system ci gmid clean crossings
+.PHONY: all rtl layout test test-python test-rtl signoff system ci gmid clean crossings linearity
 
 all: rtl layout
 
@@ -50,3 +51,7 @@ clean:
 # each block's shortest bench at the crossings of the ranges, outside CI; writes crossings/results.md
 crossings: rtl layout
 	$(PYTHON) crossings/run.py
+
+# two-tone IIP3, compression and blocking on the whole mixer at tt beside the model, outside CI; writes linearity/results.md
+linearity: layout
+	$(PYTHON) linearity/run.py $(LINEARITY_OUT)

@@ -9,7 +9,10 @@ from benches.blockruns import (BenchError, F_IF, F_RF, TONE_LENGTH, TONE_START, 
                                front_end, if_load, lo_chain, run, settings, signals, total, value)
 from model import linearity
 
-LEVELS = [1e-3, 5e-3, 10e-3, 20e-3, 30e-3, 40e-3, 60e-3]
+# the fit ends near the compression point, because the loss grows more slowly than A^2 above it, and a 60 mV point
+# takes a third off g3 and moves IIP3 up by 2 dB at tt
+LEVELS = [1e-3, 5e-3, 10e-3, 20e-3, 30e-3]
+BLOCKER_DBM = -20.0
 DRIVES = [0.2e-3, 2e-3, 4e-3, 5e-3, 6e-3, 7e-3, 8e-3, 10e-3, 12e-3]
 
 
@@ -110,14 +113,18 @@ def main():
             m1, converted = transfer_job.result()
             pins = swing_job.result()
 
-        g1, g3 = linearity.fit_transfer(LEVELS, m1)
         c1 = converted[0] / m1[0]
+        g1, g3 = linearity.fit_transfer(LEVELS, [current / c1 for current in converted])
+        g1_m1, g3_m1 = linearity.fit_transfer(LEVELS, m1)
         z_pins = pins[0] / DRIVES[0]
         cvg = c1 * g1 * z_pins
         limit = linearity.swing_limit(DRIVES, pins)
         p1db = linearity.p1db_amplitude(g1, g3, limit, cvg)
         p1db_gm = linearity.p1db_gm_amplitude(g1, g3)
         iip3 = linearity.iip3_dbm(g1, g3)
+        iip3_m1 = linearity.iip3_dbm(g1_m1, g3_m1)
+        blocked = linearity.blocked_gain(linearity.amplitude(BLOCKER_DBM), g1, g3, limit, cvg)
+        blocker_loss = -signals.db20(blocked)
     except (BenchError, signals.MeasureError, linearity.LinearityError, OSError) as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1
@@ -126,12 +133,16 @@ def main():
     print(f"p1db_dbm = {linearity.dbm(p1db):.3f}")
     print(f"g1_s = {g1:.5f}")
     print(f"g3_s_per_v2 = {g3:.4f}")
+    print(f"g1_m1_s = {g1_m1:.5f}")
+    print(f"g3_m1_s_per_v2 = {g3_m1:.4f}")
+    print(f"iip3_m1_dbm = {iip3_m1:.3f}")
     if p1db_gm is None:
-        print("note: M1's transfer is expansive, so the 1 dB point comes from the IF swing limit alone")
+        print("note: the RF path's cubic is expansive, so the 1 dB point comes from the IF swing limit alone")
     else:
         print(f"p1db_gm_dbm = {linearity.dbm(p1db_gm):.3f}")
     print(f"if_swing_limit_mv = {1e3 * limit:.2f}")
     print(f"p1db_if_dbm = {linearity.dbm(linearity.p1db_if_amplitude(limit, cvg)):.3f}")
+    print(f"blocker_loss_db = {blocker_loss:.3f}")
     print(f"cvg_model_db = {signals.db20(cvg):.4f}")
     print(f"m1_current_ma = {1e3 * current:.4f}")
     for level, current_rf, current_if in zip(LEVELS, m1, converted):

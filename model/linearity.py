@@ -4,7 +4,9 @@ M1's RF current through the input network, against the available RF amplitude A,
 
     I1(A) = g1 A + (3/4) g3 A^3,
 
-the fundamental of i = g1 v + g3 v^3 for v = A cos(wt). A g3 of the opposite sign to g1 compresses. The IF load and
+the fundamental of i = g1 v + g3 v^3 for v = A cos(wt). A g3 of the opposite sign to g1 compresses. I1 is taken as
+the pair converts it, I1(A) = I_IF(A) / c1 with c1 = I_IF / I_M1 at the least amplitude, because the pair's own
+conversion falls with the RF current too (by 2.7% at 40 mV available at tt), which M1's current alone leaves out. The IF load and
 followers lose gain with U, the differential IF amplitude that the pins would carry at their small-signal gain, as
 
     L_if(U) = 1 - (1 - k) (k U / V_lim)^2,    k = 10^(-1/20),
@@ -14,7 +16,13 @@ over its small-signal CVG, is
 
     G(A) = L_gm(A) L_if(CVG A L_gm(A)),    L_gm(A) = 1 + (3/4) (g3 / g1) A^2,
 
-and the input 1 dB compression point is the A at which G(A) = 10^(-1/20). Available power is A^2 / (2 R_s) with
+and the input 1 dB compression point is the A at which G(A) = 10^(-1/20). A small wanted tone beside a blocker of
+available amplitude B keeps the share
+
+    D(B) = (1 + (3/2) (g3 / g1) B^2) (1 - 2 (1 - k) (k U_B / V_lim)^2),    U_B = CVG B L_gm(B),
+
+of its gain, from the cross terms of both cubics. The model has no frequency in it, so the blocker's offset from
+the wanted tone does not enter. Available power is A^2 / (2 R_s) with
 R_s = 50 ohm, in dBm against 1 mW.
 """
 import math
@@ -151,6 +159,16 @@ def p1db_amplitude(g1, g3, if_limit, cvg):
         else:
             high = middle
     return (low + high) / 2
+
+
+def blocked_gain(blocker, g1, g3, if_limit, cvg):
+    """D(B), with the cubic's term held at 1 when it is expansive."""
+    g1, g3 = _number("g1", g1, positive=True), _number("g3", g3)
+    blocker = _number("blocker", blocker, positive=True)
+    if_limit, cvg = _number("swing limit", if_limit, positive=True), _number("CVG", cvg, positive=True)
+    core = 1 + 1.5 * g3 / g1 * blocker ** 2 if compressive(g1, g3) else 1.0
+    swing = cvg * blocker * gm_loss(g1, g3, blocker)
+    return core * (1 - 2 * (1 - ONE_DB) * (ONE_DB * swing / if_limit) ** 2)
 
 
 def swing_limit(levels, outputs):

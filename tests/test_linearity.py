@@ -89,6 +89,29 @@ def test_either_term_may_set_the_point():
     assert soft_load == pytest.approx(linearity.p1db_if_amplitude(0.1, cvg), rel=0.05)
 
 
+def test_blocker_at_the_cubic_compression_point_costs_twice_its_share():
+    g1, g3 = 0.15, -40.0
+    blocker = linearity.p1db_gm_amplitude(g1, g3)
+    share = linearity.blocked_gain(blocker, g1, g3, 1e6, 15.0)
+    assert share == pytest.approx(1 - 2 * (1 - 10 ** (-1 / 20)), rel=1e-6)
+
+
+def test_blocker_desensitizes_a_two_tone_cubic():
+    g1, g3, wanted, blocker = 0.15, -40.0, 1e-5, 20e-3
+    points = 8192
+    phase = 2 * math.pi * np.arange(points) / points
+    drive = wanted * np.cos(phase) + blocker * np.cos(3 * phase)
+    output = g1 * drive + g3 * drive ** 3
+    kept = 2 * np.mean(output * np.cos(phase)) / (g1 * wanted)
+    assert linearity.blocked_gain(blocker, g1, g3, 1e6, 15.0) == pytest.approx(kept, rel=1e-4)
+
+
+def test_blocker_through_the_swing_limit_alone():
+    limit, cvg = 0.8, 15.0
+    blocker = linearity.p1db_if_amplitude(limit, cvg)
+    assert linearity.blocked_gain(blocker, 0.15, 30.0, limit, cvg) == pytest.approx(1 - 2 * (1 - 10 ** (-1 / 20)))
+
+
 def test_swing_limit_from_a_sweep():
     limit = 0.9
     drives = np.linspace(1e-4, 10e-3, 41)
