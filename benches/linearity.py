@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """IIP3 and input 1 dB compression of the model, with M1's cubic and the IF swing limit from block runs at the corner."""
-import concurrent.futures
 import os
 import pathlib
 import sys
@@ -106,12 +105,8 @@ def main():
         check_environment()
         lo = settings()
         current = m1_current(lo)
-        # the two runs share nothing, so they run side by side in two ngspice processes
-        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            transfer_job = pool.submit(transfer, lo)
-            swing_job = pool.submit(if_swing, current)
-            m1, converted = transfer_job.result()
-            pins = swing_job.result()
+        m1, converted = transfer(lo)
+        pins = if_swing(current)
 
         c1 = converted[0] / m1[0]
         g1, g3 = linearity.fit_transfer(LEVELS, [current / c1 for current in converted])

@@ -35,7 +35,7 @@ def main():
     dirty = subprocess.run(["git", "status", "--porcelain", "spice", "benches", "model", "linearity"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
 
-    # two runs at a time, each one ngspice process except the bench, whose two block runs overlap only briefly
+    # two runs at a time, each one ngspice process
     figures, failures = {}, []
     for start in range(0, len(RUNS), 2):
         jobs = []
