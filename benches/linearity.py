@@ -8,8 +8,8 @@ from benches.blockruns import (BenchError, F_IF, F_RF, TONE_LENGTH, TONE_START, 
                                front_end, if_load, lo_chain, run, settings, signals, total, value)
 from model import linearity
 
-# the fit ends near the compression point, because the loss grows more slowly than A^2 above it, and a 60 mV point
-# takes a third off g3 and moves IIP3 up by 2 dB at tt
+# the fit ends near the compression point, because the loss grows more slowly than A^2 above it, and points at 40
+# and 60 mV take a quarter off g3 and raise IIP3 by 1.3 dB at tt
 LEVELS = [1e-3, 5e-3, 10e-3, 20e-3, 30e-3]
 BLOCKER_DBM = -20.0
 DRIVES = [0.2e-3, 2e-3, 4e-3, 5e-3, 6e-3, 7e-3, 8e-3, 10e-3, 12e-3]

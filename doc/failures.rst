@@ -161,3 +161,11 @@ Noise temperature of a resistor
 System bench too slow
    With a 2 ps maximum step the system bench took 5.8 CPU minutes at tt, against its budget of 2.5. A 5 ps maximum
    step changed the conversion bench's gain by under 0.01 dB and brings the system bench to 2.4 minutes.
+
+Pair's compression left out of the linearity model
+   With M1's cubic fitted on its own channel current from 1 to 60 mV available, the model read IIP3 -6.0 dBm and
+   input compression -16.2 dBm at tt, against -10.5 and -18.9 dBm on the whole mixer (extracted core). The pair's
+   conversion falls with the RF current as well (c1 is 2.7% lower at 40 mV than at 1 mV), and above 30 mV the loss
+   grows more slowly than the square of the amplitude, so the 40 and 60 mV points took two fifths off g3. The cubic
+   is now fitted on M1's current as the pair converts it, from 1 to 30 mV, and the model reads -9.1 and -19.1 dBm.
+   IIP3 stays 1.3 dB above the two-tone run.

@@ -6,8 +6,9 @@ M1's RF current through the input network, against the available RF amplitude A,
 
 the fundamental of i = g1 v + g3 v^3 for v = A cos(wt). A g3 of the opposite sign to g1 compresses. I1 is taken as
 the pair converts it, I1(A) = I_IF(A) / c1 with c1 = I_IF / I_M1 at the least amplitude, because the pair's own
-conversion falls with the RF current too (by 2.7% at 40 mV available at tt), which M1's current alone leaves out. The IF load and
-followers lose gain with U, the differential IF amplitude that the pins would carry at their small-signal gain, as
+conversion falls with the RF current too (by 2.7% at 40 mV available at tt), which M1's current alone leaves out.
+The IF load and followers lose gain with U, the differential IF amplitude that the pins would carry at their
+small-signal gain, as
 
     L_if(U) = 1 - (1 - k) (k U / V_lim)^2,    k = 10^(-1/20),
 
@@ -22,8 +23,7 @@ available amplitude B keeps the share
     D(B) = (1 + (3/2) (g3 / g1) B^2) (1 - 2 (1 - k) (k U_B / V_lim)^2),    U_B = CVG B L_gm(B),
 
 of its gain, from the cross terms of both cubics. The model has no frequency in it, so the blocker's offset from
-the wanted tone does not enter. Available power is A^2 / (2 R_s) with
-R_s = 50 ohm, in dBm against 1 mW.
+the wanted tone does not enter. Available power is A^2 / (2 R_s) with R_s = 50 ohm, in dBm against 1 mW.
 """
 import math
 

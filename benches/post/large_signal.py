@@ -96,7 +96,7 @@ def compression(folder):
     point, loss = compression_point(COMPRESSION_LEVELS, outputs)
     found = {"p1db_dbm": point, "cvg_small_db": signals.db20(outputs[0] / COMPRESSION_LEVELS[0])}
     for level, lost in zip(COMPRESSION_LEVELS, loss):
-        found[f"loss_db_at_m{-linearity.dbm(level):.0f}dbm"] = -lost
+        found[f"loss_db_at_m{-linearity.dbm(level):.0f}dbm"] = 0.0 - lost
     return found
 
 
