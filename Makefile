@@ -1,8 +1,9 @@
 PYTHON ?= python3
+LINEARITY_OUT ?= build/linearity
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout test test-python test-rtl signoff system ci gmid clean crossings operating plots
+.PHONY: all rtl layout test test-python test-rtl signoff system ci gmid clean crossings operating plots linearity
 
 all: rtl layout
 
@@ -59,3 +60,7 @@ operating: rtl layout
 RUN ?= build/signoff/puck_fold/spec
 plots:
 	PYTHONPATH=. $(PYTHON) doc/plot_datasheet.py $(RUN)
+
+# two-tone IIP3, compression and blocking on the whole mixer at tt beside the model, outside CI; writes linearity/results.md
+linearity: layout
+	$(PYTHON) linearity/run.py $(LINEARITY_OUT)
