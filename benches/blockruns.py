@@ -22,6 +22,7 @@ SOURCE = 50.0
 STEP = 0.5e-12
 SETTLE, PERIODS = 12e-9, 10
 TONE, TONE_START, TONE_LENGTH = 1e-3, 20e-9, 20e-9
+LO_SIDES = {"p": ("xlip", "buf_p", "lo_p"), "n": ("xlin", "buf_n", "lo_n")}
 
 
 class BenchError(RuntimeError):
@@ -463,3 +464,174 @@ def check_environment():
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         if not os.environ.get(name):
             raise BenchError(f"{name} is not set; run this bench through signoff")
+
+
+def lo_input_stages():
+    """The inverting stages of pf_lo_input in signoff's netlist, from its gate to its output, each as its output net
+    and the instance paths of its noisy devices (the MOSFETs that drive that net and any resistor on it)."""
+    text = re.sub(r"\n\+", " ", pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    found = re.search(r"^\.subckt\s+pf_lo_input\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+).*?^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise BenchError("no pf_lo_input in the netlist")
+    gate, output = found[2].lower(), found[4].lower()
+    transistors, resistors = [], []
+    for line in found[0].splitlines()[1:]:
+        words = line.lower().split()
+        if len(words) < 4 or words[0][0] != "x":
+            continue
+        if "fet" in line.lower() and len(words) >= 6:
+            transistors.append((words[0], words[1], words[2]))
+        elif "res_" in line.lower():
+            resistors.append((words[0], words[1], words[2]))
+    stages, net = [], gate
+    for _ in range(len(transistors)):
+        drivers = [(name, drain) for name, drain, gate_net in transistors if gate_net == net]
+        drains = {drain for _, drain in drivers}
+        if len(drains) != 1:
+            raise BenchError(f"pf_lo_input: the devices on {net} drive {sorted(drains) or 'nothing'}, not one net")
+        net = drains.pop()
+        devices = [name for name, _ in drivers] + [name for name, a, b in resistors if net in (a, b)]
+        stages.append((net, devices))
+        if net == output:
+            return stages
+    raise BenchError("pf_lo_input: the chain from the gate does not reach the output")
+
+
+def own_noise(log, node, devices):
+    """The output noise density (V^2/Hz) at a node that the named devices make, from the per-device lines of one
+    .noise run with a summary; the devices' parts are summed once each, and the whole is checked against the total."""
+    parts = dict(re.findall(r"^\s*(onoise\S*)\s*=\s*(\S+)", log, re.M))
+    total = parts.pop("onoise_spectrum", None)
+    if total is None or not parts:
+        raise BenchError(f"no per-device noise at {node}")
+    names = set(parts)
+    whole = {name: float(number) for name, number in parts.items()
+             if not any(name != other and name.startswith(other) and name[len(other)] in "._" for other in names)}
+    paths = {name: re.sub(r"^onoise[._]?[a-z]\.", "", name) for name in whole}
+    own = sum(whole[name] ** 2 for name, path in paths.items() if any(path.startswith(f"{d}.") for d in devices))
+    summed = sum(number ** 2 for number in whole.values())
+    if not 0.98 < summed / float(total) ** 2 < 1.02:
+        raise BenchError(f"the device parts at {node} add to {summed / float(total) ** 2:.3f} of the total")
+    if own <= 0:
+        raise BenchError(f"{', '.join(devices)} make no noise at {node}")
+    return own
+
+
+def lo_input_noise(crossing):
+    """Each pf_lo_input stage's own output noise at the LO, with the two chains held by one DC source at the gates'
+    crossing, and the level of each stage's output there, by side and stage as (node, V^2/Hz, V).
+
+    A high-gain chain held at one DC point amplifies every earlier stage's noise by the later stages' static gain,
+    which the chain never has while it switches, so only each stage's own devices are counted at its own output.
+    The hold is found by three DC sweeps of narrowing range, because the chain's gain leaves a 1 mV step coarse.
+    """
+    stages = lo_input_stages()
+    last = stages[-1][0]
+
+    def node(side, net):
+        instance, out, _ = LO_SIDES[side]
+        return out if net == last else f"{instance}.{net}"
+
+    runs = []
+    for side in LO_SIDES:
+        for net, devices in stages:
+            paths = [f"{LO_SIDES[side][0]}.{device}" for device in devices]
+            runs.append((side, net, paths))
+    noise_lines = "\n".join(f"echo stage {side} {net}\nnoise v({node(side, net)}) Vhold lin 1 {F_LO} {F_LO} 1\nprint all"
+                            for side, net, _ in runs)
+    levels = " ".join(f"v({node(side, net)})" for side in LO_SIDES for net, _ in stages)
+    body = f"""
+Vdd vdd 0 {{vdd}}
+Vhold hold 0 dc 0.9 ac 1
+Rlop lop 0 50 noisy=0
+Rlon lon 0 50 noisy=0
+Xlip lop hold hold buf_p vdd 0 pf_lo_input
+Xlin lon hold hold buf_n vdd 0 pf_lo_input
+Xdrv buf_p buf_n lo_p lo_n vdd 0 pf_lo_driver
+Itail tail 0 0
+Xsw tail lo_p lo_n vdd vdd 0 pf_switch_pair
+{wires({"lo_p": "lo_p", "lo_n": "lo_n"})}.option reltol=1e-6
+.control
+set num_threads=1
+dc Vhold 0 {os.environ['SIGNOFF_VDD']} 1m
+meas dc coarse find v(hold) when v(lo_p)={crossing}
+let start = coarse - 2m
+let stop = coarse + 2m
+dc Vhold $&start $&stop 1u
+meas dc fine find v(hold) when v(lo_p)={crossing}
+let start = fine - 2u
+let stop = fine + 2u
+dc Vhold $&start $&stop 1n
+meas dc hold_v find v(hold) when v(lo_p)={crossing}
+alter Vhold dc = $&hold_v
+op
+print v(lo_p) v(lo_n) {levels}
+{noise_lines}
+.endc
+"""
+    log = run("lo_input_noise", body)
+    for side in LO_SIDES:
+        gate = value(log, f"v({LO_SIDES[side][2]})")
+        if abs(gate - crossing) > 0.02:
+            raise BenchError(f"the held chain puts {LO_SIDES[side][2]} at {gate:.4f} V, not at the crossing {crossing:.4f} V")
+    sections = re.split(r"^stage (\w) (\S+)\s*$", log, flags=re.M)
+    found = {(sections[i], sections[i + 1]): sections[i + 2] for i in range(1, len(sections) - 2, 3)}
+    results = {}
+    for side, net, paths in runs:
+        if (side, net) not in found:
+            raise BenchError(f"no noise run for stage {net} of side {side}")
+        results[(side, net)] = (node(side, net), own_noise(found[(side, net)], node(side, net), paths),
+                                value(log, f"v({node(side, net)})"))
+    return [net for net, _ in stages], results
+
+
+def crossing_slopes(times, values, level):
+    """Mean slopes (V/s) of a waveform's rising and falling passes through a level, by linear interpolation."""
+    above = values > level
+    edges = np.nonzero(above[1:] != above[:-1])[0]
+    rising, falling = [], []
+    for index in edges:
+        slope = (values[index + 1] - values[index]) / (times[index + 1] - times[index])
+        (rising if slope > 0 else falling).append(slope)
+    if not rising or not falling:
+        raise BenchError(f"the waveform does not pass {level:.4f} V both ways")
+    return float(np.mean(rising)), float(np.mean(falling))
+
+
+def lo_slopes(lo, levels):
+    """Edge slopes at each pf_lo_input stage's output where it passes its held level, and at each switch gate where
+    the gates cross, from one transient of the front end and the LO chain with the bench's LO behind 50 ohm."""
+    nodes = sorted({name for name in levels} | {"lo_p", "lo_n"})
+    probes = " ".join(f"v({name})" for name in nodes)
+    body = front_end(lo) + lo_chain() + f"""
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {probes}
+tran {STEP} {SETTLE + 4 / F_LO} 0 {STEP}
+wrdata lo_slopes.txt {probes}
+.endc
+"""
+    run("lo_slopes", body)
+    table = signals.read_table(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "lo_slopes.txt")
+
+    def trace(name):
+        return signals.window(table["time"], table[f"v({name})"], SETTLE, 4 / F_LO, 4000)
+
+    slopes = {name: crossing_slopes(*trace(name), level) for name, level in levels.items()}
+    grid, lo_p = trace("lo_p")
+    _, lo_n = trace("lo_n")
+    difference = lo_p - lo_n
+    crossings = np.nonzero(np.sign(difference[1:]) != np.sign(difference[:-1]))[0]
+    if len(crossings) < 4:
+        raise BenchError("lo_p and lo_n cross fewer than four times in two periods")
+    gates = {}
+    for name, wave in (("lo_p", lo_p), ("lo_n", lo_n)):
+        steps = [(wave[i + 1] - wave[i]) / (grid[i + 1] - grid[i]) for i in crossings]
+        rising = [s for s in steps if s > 0]
+        falling = [s for s in steps if s < 0]
+        if not rising or not falling:
+            raise BenchError(f"{name} does not both rise and fall through the crossing")
+        gates[name] = (float(np.mean(rising)), float(np.mean(falling)))
+    return slopes, gates

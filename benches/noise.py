@@ -8,8 +8,30 @@ import sys
 
 import numpy as np
 
-from benches.blockruns import (BenchError, F_LO, HARMONICS, check_environment, commutation, converted_current,
-                               driver_noise, fold, load_noise, settings, signals, switch_noise, transconductor_noise)
+from benches.blockruns import (LO_SIDES, BenchError, F_LO, HARMONICS, check_environment, commutation,
+                               converted_current, driver_noise, fold, load_noise, lo_input_noise, lo_slopes, settings,
+                               signals, switch_noise, transconductor_noise)
+from model import noise
+
+
+def input_stages(lo, crossing):
+    """The LO input stages of both sides as jitter terms: own noise and held level from the held chain, slopes from
+    the running one.
+
+    pf_lo_driver is one more inversion, so a stage's rising edge sets a rising gate edge when an odd number of
+    stages follow it in pf_lo_input.
+    """
+    names, held = lo_input_noise(crossing)
+    slopes, gates = lo_slopes(lo, {node: level for node, _, level in held.values()})
+    stages = []
+    for (side, net), (node, density, _) in held.items():
+        rising, falling = slopes[node]
+        gate_rising, gate_falling = gates[LO_SIDES[side][2]]
+        inversions = len(names) - names.index(net)
+        if inversions % 2:
+            gate_rising, gate_falling = gate_falling, gate_rising
+        stages.append(noise.Stage(f"{side}.{net}", density, rising, falling, gate_rising, gate_falling))
+    return names, stages
 
 
 def main():
@@ -25,18 +47,17 @@ def main():
         signal, _, _ = converted_current(lo)
         s_switch, gm_switch = switch_noise(lo, current, crossing)
         s_driver = driver_noise(crossing)
+        names, stages = input_stages(lo, crossing)
         z_if, s_load, _ = load_noise(current)
-    except (BenchError, signals.MeasureError, fold.WaveformError, OSError) as error:
+        budget = noise.noise_budget(c=c, tail=tail, s_gm=s_gm, s_src=s_src, z_if=z_if, s_switch=s_switch,
+                                    both_on=both, gm_switch=gm_switch, s_driver=s_driver, stages=stages,
+                                    s_load=s_load, signal=signal)
+    except (BenchError, signals.MeasureError, fold.WaveformError, noise.NoiseError, OSError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
 
-    n_switch = z_if ** 2 * s_switch * both
-    n_lo = z_if ** 2 * gm_switch ** 2 * s_driver * both
-    n_gm = fold.output_noise(c, tail, s_gm, z_if)
-    extra = n_switch + n_lo + s_load
-    factor_ssb = fold.noise_factor(c, tail, s_gm, s_src, z_if, extra, signal)
-    total = n_gm + extra
-    print(f"nf_ssb_db = {10 * math.log10(factor_ssb):.4f}")
+    shares = budget.shares
+    print(f"nf_ssb_db = {budget.figure_db:.4f}")
     print(f"fold_factor = {factor:.5f}")
     print(f"c1 = {c1:.5f}")
     print(f"c1_tone = {signal:.5f}")
@@ -44,10 +65,17 @@ def main():
     print(f"z_if_ohm = {z_if:.3f}")
     print(f"crossing_v = {crossing:.4f}")
     print(f"both_on_share = {both:.4f}")
-    print(f"share_transconductor = {n_gm / total:.4f}")
-    print(f"share_switch = {n_switch / total:.4f}")
-    print(f"share_lo = {n_lo / total:.4f}")
-    print(f"share_load = {s_load / total:.4f}")
+    print(f"share_transconductor = {shares['transconductor']:.4f}")
+    print(f"share_switch = {shares['switch']:.4f}")
+    print(f"share_lo = {shares['lo_driver']:.4f}")
+    print(f"share_load = {shares['load']:.4f}")
+    print(f"share_lo_input = {shares['lo_input']:.4f}")
+    for net in names:
+        part = sum(budget.stage_shares[f"{side}.{net}"] for side in LO_SIDES)
+        jitter = math.sqrt(sum(noise.jitter_density(stage) ** 2 for stage in stages
+                               if stage.name.endswith(f".{net}")) / len(LO_SIDES))
+        print(f"share_lo_input_{net} = {part:.4f}")
+        print(f"jitter_{net}_as = {jitter * 1e18:.4f}")
     for name, number in monitors.items():
         print(f"{name} = {number:.4f}")
     print("note: every figure of this bench is an estimate from .noise, folded through p(t)")

@@ -81,8 +81,10 @@ def fold_factor(times, values, period=LO_PERIOD):
     return harmonic_power(values, c[0]) / abs(c[1]) ** 2, abs(c[1])
 
 
-def output_noise(c, tail, s_gm, z_if, extra=0.0):
-    """IF output noise (V^2/Hz) of the transconductor folded through p(t), plus the other blocks' noise.
+def output_noise(c, tail, s_gm, z_if):
+    """IF output noise (V^2/Hz) of the transconductor folded through p(t).
+
+    N_gm = Z_IF^2 ( |c_0|^2 S(f_IF) + sum over k of |c_k|^2 [S(k f_LO - f_IF) + S(k f_LO + f_IF)] + tail S_last )
 
     s_gm[k] = (S at k f_LO - f_IF, S at k f_LO + f_IF) in A^2/Hz for k >= 1, and s_gm[0] = S at f_IF.
     tail is the sum of |c_k|^2 beyond the last harmonic, taken at the last harmonic's noise.
@@ -92,19 +94,7 @@ def output_noise(c, tail, s_gm, z_if, extra=0.0):
     for k in range(1, last + 1):
         total += abs(c[k]) ** 2 * (s_gm[k][0] + s_gm[k][1])
     total += max(tail, 0.0) * (s_gm[last][0] + s_gm[last][1])
-    return z_if ** 2 * total + extra
-
-
-def noise_factor(c, tail, s_gm, s_src, z_if, extra=0.0, signal=None):
-    """SSB noise factor: output noise over the part that the source makes at the RF.
-
-    The source's part is converted by signal, the pair's IF current per unit of M1's RF current, which is |c_1|
-    unless a run with an RF tone gives it.
-    """
-    signal = abs(c[1]) if signal is None else abs(signal)
-    if s_src <= 0 or signal == 0:
-        raise WaveformError("no source noise or no fundamental")
-    return output_noise(c, tail, s_gm, z_if, extra) / (z_if ** 2 * signal ** 2 * s_src)
+    return z_if ** 2 * total
 
 
 def main(argv=None):

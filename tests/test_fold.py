@@ -56,26 +56,19 @@ def test_duty_cycle_offset_raises_the_factor_and_keeps_c0():
     assert abs(c[2]) > 0.05
 
 
-def test_noise_factor_of_a_sinusoid_is_source_plus_transconductor():
+def test_folded_noise_of_a_sinusoid_is_its_one_term():
     c = np.array([0, 0.5, 0, 0])
     s_gm = [1e-22, (4e-22, 4e-22), (2e-22, 2e-22), (2e-22, 2e-22)]
-    factor = fold.noise_factor(c, 0.0, s_gm, s_src=2e-22, z_if=300.0)
-    assert factor == pytest.approx(4.0)
+    assert fold.output_noise(c, 0.0, s_gm, z_if=300.0) == pytest.approx(300.0 ** 2 * 0.25 * 8e-22)
 
 
-def test_noise_factor_counts_the_parseval_tail_at_the_last_harmonic():
+def test_folded_noise_counts_the_parseval_tail_at_the_last_harmonic():
     c = np.array([0, 0.5, 0, 0.1])
     s_gm = [0.0, (1.0, 1.0), (5.0, 5.0), (3.0, 1.0)]
-    no_tail = fold.noise_factor(c, 0.0, s_gm, 1.0, 1.0)
-    with_tail = fold.noise_factor(c, 0.02, s_gm, 1.0, 1.0)
-    assert no_tail == pytest.approx((0.25 * 2 + 0.01 * 4) / 0.25)
-    assert with_tail - no_tail == pytest.approx(0.02 * 4 / 0.25)
-
-
-def test_extra_noise_adds_at_the_output():
-    c = np.array([0, 0.5])
-    s_gm = [0.0, (1.0, 1.0)]
-    assert fold.noise_factor(c, 0.0, s_gm, 1.0, 2.0, extra=1.0) == pytest.approx((0.5 * 4 + 1.0) / (4 * 0.25))
+    no_tail = fold.output_noise(c, 0.0, s_gm, 1.0)
+    with_tail = fold.output_noise(c, 0.02, s_gm, 1.0)
+    assert no_tail == pytest.approx(0.25 * 2 + 0.01 * 4)
+    assert with_tail - no_tail == pytest.approx(0.02 * 4)
 
 
 def run_command(*arguments):
@@ -110,13 +103,3 @@ def test_command_refuses_bad_input(case, message):
     assert result.returncode != 0
     assert message in result.stderr
     assert "fold_factor" not in result.stdout
-
-
-def test_noise_factor_takes_the_tone_coefficient_for_the_signal():
-    c = np.array([0.0, 0.5, 0.0, 0.1])
-    s_gm = [1.0] + [(1.0, 1.0)] * 3
-    plain = fold.noise_factor(c, 0.0, s_gm, 0.25, 100.0)
-    assert fold.noise_factor(c, 0.0, s_gm, 0.25, 100.0, signal=0.25) == pytest.approx(4 * plain)
-    assert fold.noise_factor(c, 0.0, s_gm, 0.25, 100.0, signal=-0.5) == pytest.approx(plain)
-    with pytest.raises(fold.WaveformError):
-        fold.noise_factor(c, 0.0, s_gm, 0.25, 100.0, signal=0.0)
