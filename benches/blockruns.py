@@ -22,6 +22,7 @@ SOURCE = 50.0
 STEP = 0.5e-12
 SETTLE, PERIODS = 12e-9, 10
 TONE, TONE_START, TONE_LENGTH = 1e-3, 20e-9, 20e-9
+SLOPE_PERIODS = 4
 LO_SIDES = {"p": ("xlip", "buf_p", "lo_p"), "n": ("xlin", "buf_n", "lo_n")}
 
 
@@ -585,22 +586,26 @@ print v(lo_p) v(lo_n) {levels}
     return [net for net, _ in stages], results
 
 
-def crossing_slopes(times, values, level):
-    """Mean slopes (V/s) of a waveform's rising and falling passes through a level, by linear interpolation."""
+def passes(values, level, periods):
+    """Sample indices just before a waveform's rising and falling passes through a level. Each period must pass it
+    once each way, so that a ringing edge is never averaged in."""
     above = values > level
     edges = np.nonzero(above[1:] != above[:-1])[0]
-    rising, falling = [], []
-    for index in edges:
-        slope = (values[index + 1] - values[index]) / (times[index + 1] - times[index])
-        (rising if slope > 0 else falling).append(slope)
-    if not rising or not falling:
-        raise BenchError(f"the waveform does not pass {level:.4f} V both ways")
-    return float(np.mean(rising)), float(np.mean(falling))
+    rising, falling = edges[above[edges + 1]], edges[~above[edges + 1]]
+    if len(rising) != periods or len(falling) != periods:
+        raise BenchError(f"{len(rising)} rising and {len(falling)} falling passes through {level:.4f} V in "
+                         f"{periods} periods")
+    return rising, falling
+
+
+def mean_slope(times, values, indices):
+    return float(np.mean((values[indices + 1] - values[indices]) / (times[indices + 1] - times[indices])))
 
 
 def lo_slopes(lo, levels):
-    """Edge slopes at each pf_lo_input stage's output where it passes its held level, and at each switch gate where
-    the gates cross, from one transient of the front end and the LO chain with the bench's LO behind 50 ohm."""
+    """Edge slopes (V/s, rising and falling) at each pf_lo_input stage's output where it passes its held level, and
+    at each switch gate where the gates cross, from one transient of the front end and the LO chain with the bench's
+    LO behind 50 ohm. A gate's slopes are taken as it rises and as it falls through the other gate."""
     nodes = sorted({name for name in levels} | {"lo_p", "lo_n"})
     probes = " ".join(f"v({name})" for name in nodes)
     body = front_end(lo) + lo_chain() + f"""
@@ -609,7 +614,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {probes}
-tran {STEP} {SETTLE + 4 / F_LO} 0 {STEP}
+tran {STEP} {SETTLE + SLOPE_PERIODS / F_LO} 0 {STEP}
 wrdata lo_slopes.txt {probes}
 .endc
 """
@@ -617,21 +622,15 @@ wrdata lo_slopes.txt {probes}
     table = signals.read_table(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "lo_slopes.txt")
 
     def trace(name):
-        return signals.window(table["time"], table[f"v({name})"], SETTLE, 4 / F_LO, 4000)
+        return signals.window(table["time"], table[f"v({name})"], SETTLE, SLOPE_PERIODS / F_LO, 4000)
 
-    slopes = {name: crossing_slopes(*trace(name), level) for name, level in levels.items()}
+    slopes = {}
+    for name, level in levels.items():
+        grid, wave = trace(name)
+        slopes[name] = tuple(mean_slope(grid, wave, found) for found in passes(wave, level, SLOPE_PERIODS))
     grid, lo_p = trace("lo_p")
     _, lo_n = trace("lo_n")
-    difference = lo_p - lo_n
-    crossings = np.nonzero(np.sign(difference[1:]) != np.sign(difference[:-1]))[0]
-    if len(crossings) < 4:
-        raise BenchError("lo_p and lo_n cross fewer than four times in two periods")
     gates = {}
-    for name, wave in (("lo_p", lo_p), ("lo_n", lo_n)):
-        steps = [(wave[i + 1] - wave[i]) / (grid[i + 1] - grid[i]) for i in crossings]
-        rising = [s for s in steps if s > 0]
-        falling = [s for s in steps if s < 0]
-        if not rising or not falling:
-            raise BenchError(f"{name} does not both rise and fall through the crossing")
-        gates[name] = (float(np.mean(rising)), float(np.mean(falling)))
+    for name, wave, other in (("lo_p", lo_p, lo_n), ("lo_n", lo_n, lo_p)):
+        gates[name] = tuple(mean_slope(grid, wave, found) for found in passes(wave - other, 0.0, SLOPE_PERIODS))
     return slopes, gates
