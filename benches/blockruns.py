@@ -525,6 +525,8 @@ def lo_input_noise(crossing):
     A high-gain chain held at one DC point amplifies every earlier stage's noise by the later stages' static gain,
     which the chain never has while it switches, so only each stage's own devices are counted at its own output.
     The hold is found by three DC sweeps of narrowing range, because the chain's gain leaves a 1 mV step coarse.
+    The driver and the pair are loaded as in driver_noise, and the LO ports' 50 ohm is noiseless, because the
+    generator's noise is not the mixer's.
     """
     stages = lo_input_stages()
     last = stages[-1][0]
@@ -538,8 +540,8 @@ def lo_input_noise(crossing):
         for net, devices in stages:
             paths = [f"{LO_SIDES[side][0]}.{device}" for device in devices]
             runs.append((side, net, paths))
-    noise_lines = "\n".join(f"echo stage {side} {net}\nnoise v({node(side, net)}) Vhold lin 1 {F_LO} {F_LO} 1\nprint all"
-                            for side, net, _ in runs)
+    noise_lines = "\n".join(f"echo stage {side} {net}\nnoise v({node(side, net)}) Vhold lin 1 {F_LO} {F_LO} 1\n"
+                            "print all" for side, net, _ in runs)
     levels = " ".join(f"v({node(side, net)})" for side in LO_SIDES for net, _ in stages)
     body = f"""
 Vdd vdd 0 {{vdd}}
@@ -574,7 +576,8 @@ print v(lo_p) v(lo_n) {levels}
     for side in LO_SIDES:
         gate = value(log, f"v({LO_SIDES[side][2]})")
         if abs(gate - crossing) > 0.02:
-            raise BenchError(f"the held chain puts {LO_SIDES[side][2]} at {gate:.4f} V, not at the crossing {crossing:.4f} V")
+            raise BenchError(f"the held chain puts {LO_SIDES[side][2]} at {gate:.4f} V, "
+                             f"not at the crossing {crossing:.4f} V")
     sections = re.split(r"^stage (\w) (\S+)\s*$", log, flags=re.M)
     found = {(sections[i], sections[i + 1]): sections[i + 2] for i in range(1, len(sections) - 2, 3)}
     results = {}

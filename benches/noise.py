@@ -75,7 +75,7 @@ def main():
         jitter = math.sqrt(sum(noise.jitter_density(stage) ** 2 for stage in stages
                                if stage.name.endswith(f".{net}")) / len(LO_SIDES))
         print(f"share_lo_input_{net} = {part:.4f}")
-        print(f"jitter_{net}_as = {jitter * 1e18:.4f}")
+        print(f"jitter_{net}_as_rthz = {jitter * 1e18:.4f}")
     for name, number in monitors.items():
         print(f"{name} = {number:.4f}")
     print("note: every figure of this bench is an estimate from .noise, folded through p(t)")
