@@ -164,9 +164,20 @@ The landed schematic design was driven with inputs outside the benches' nominal 
        0.7 dB under M1's RF current with the LO running (``gm_port_tone_s``).
    * - R1-2
      - moderate
-     - The NF estimate counts the LO driver's noise at the crossing but not that of ``pf_lo_input``.
-     - Not built yet. The input stages are to be counted as timing jitter referred to the switch gates.
-     - Open, listed in ``signoff/pending``.
+     - The NF estimate counts the LO driver's noise at the crossing but not that of ``pf_lo_input``. A static .noise
+       of the whole chain reads 1900 times the driver's term, because the chain is not linear about one operating
+       point, so it cannot stand in.
+     - Each stage of ``pf_lo_input`` is counted as timing jitter. Both chains are held by one DC source where the
+       switch gates cross, and .noise gives each stage's own devices' noise at its output at f_LO. Over the stage's
+       edge slopes at its held level, from a transient of the LO chain with the 0.4 V LO behind 50 ohm, this is a
+       jitter density, which the gate's slope at the crossing that the edge sets turns into a gate noise density.
+       That is folded like the driver's term, gm_switch^2 times the both-on share, with gate noise taken as white at
+       its f_LO density over the both-on window's harmonics. The sum is composed in ``model/noise.py``.
+     - Bench ``noise`` at every corner (rows ``noise_figure`` and ``noise_figure_stretch``), which prints
+       ``share_lo_input`` and each stage's share and jitter density. With the drawn core extracted and the other
+       cells as schematics (commit b4103ff), the NF estimates are 8.74, 6.42, 10.23 and 7.67 dB at tt, ss_cold,
+       ss_hot and ff_cold, of which the input stages take 0.39, 0.30, 0.49 and 0.29, most of it the first stage.
+       The other terms are unchanged, so the estimate at tt rose by 2.15 dB from 6.59 dB.
    * - R1-3
      - serious
      - At ss_cold the chain lost conversion below 0.35 V of LO a side (-17.9 dB at 0.3 V), and with the drawn cells

@@ -80,8 +80,7 @@ def referred_density(stage):
 
     A voltage v at the stage's output moves its edge by v / s, and the gate edge that it sets by the same time, which
     the gate's slope g at the crossing turns back into a voltage. The two crossings of a period are averaged, because
-    each gets the same share of the both-on time. A stage whose own output pole lies below the window's bandwidth is
-    counted high by the white assumption.
+    each gets the same share of the both-on time.
     """
     density = _positive(f"{stage.name} density", stage.density)
     rising, falling = _slope(f"{stage.name} rising", stage.rising), _slope(f"{stage.name} falling", stage.falling)
