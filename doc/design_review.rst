@@ -175,8 +175,9 @@ The landed schematic design was driven with inputs outside the benches' nominal 
        its f_LO density over the both-on window's harmonics. The sum is composed in ``model/noise.py``.
      - Bench ``noise`` at every corner (rows ``noise_figure`` and ``noise_figure_stretch``), which prints
        ``share_lo_input`` and each stage's share and jitter density. With the drawn core extracted and the other
-       cells as schematics (commit b4103ff), the NF estimates are 8.74, 6.42, 10.23 and 7.67 dB at tt, ss_cold,
-       ss_hot and ff_cold, of which the input stages take 0.39, 0.30, 0.49 and 0.29, most of it the first stage.
+       cells as schematics (commit b4103ff, one ``signoff sim`` run a corner in ``/tmp/noise/final_CORNER``), the NF
+       estimates are 8.74, 6.42, 10.23 and 7.67 dB at tt, ss_cold, ss_hot and ff_cold, of which the input stages
+       take 0.39, 0.30, 0.49 and 0.29, most of it the first stage.
        The other terms are unchanged, so the estimate at tt rose by 2.15 dB from 6.59 dB.
    * - R1-3
      - serious
