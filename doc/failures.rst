@@ -164,7 +164,7 @@ System bench too slow
 
 Held LO chain off its crossing
    The noise bench holds both LO input chains by one DC source where the switch gates cross. Taken from a DC sweep in
-   1 mV steps, the hold left the gates at the rail (1.8 V against a crossing of 1.68 V at tt), because the four
-   inverters in series switch within one step, and every stage then sat away from its own crossing. The hold now comes
-   from three sweeps in 1 mV, 1 uV and 1 nV steps, and the bench refuses a hold that leaves either gate more than
-   20 mV from the crossing.
+   1 mV steps, the hold left the gates at the rail (1.8 V against a crossing of 1.68 V at tt, drawn core extracted),
+   because the four inverters in series switch within one step, and every stage then sat away from its own crossing.
+   The hold now comes from three sweeps in 1 mV, 1 uV and 1 nV steps, and the bench refuses a hold that leaves either
+   gate more than 20 mV from the crossing.
