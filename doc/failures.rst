@@ -169,3 +169,10 @@ Pair's compression left out of the linearity model
    grows more slowly than the square of the amplitude, so the 40 and 60 mV points took two fifths off g3. The cubic
    is now fitted on M1's current as the pair converts it, from 1 to 30 mV, and the model reads -9.1 and -19.1 dBm.
    IIP3 stays 1.3 dB above the two-tone run.
+
+Held LO chain off its crossing
+   The noise bench holds both LO input chains by one DC source where the switch gates cross. Taken from a DC sweep in
+   1 mV steps, the hold left the gates at the rail (1.8 V against a crossing of 1.68 V at tt, drawn core extracted),
+   because the four inverters in series switch within one step, and every stage then sat away from its own crossing.
+   The hold now comes from three sweeps in 1 mV, 1 uV and 1 nV steps, and the bench refuses a hold that leaves either
+   gate more than 20 mV from the crossing.
