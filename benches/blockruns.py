@@ -412,15 +412,16 @@ print s_switch
     return value(log, "s_switch"), value(log, "gm_switch")
 
 
-def driver_noise(crossing):
-    """Differential noise voltage at the switch gates near the LO, with the driver held where its outputs cross."""
+def driver_noise(crossing, current):
+    """Differential noise voltage at the switch gates near the LO, with the driver held where its outputs cross and
+    the pair carrying M1's current, so that its gates load the driver as they do at the crossing."""
     body = f"""
 Vdd vdd 0 {{vdd}}
 .param bias=0.9
 Vin_p in_p 0 dc {{bias}} ac 1
 Vin_n in_n 0 {{bias}}
 Xdrv in_p in_n lo_p lo_n vdd 0 pf_lo_driver
-Itail tail 0 0
+Itail tail 0 {current}
 Xsw tail lo_p lo_n vdd vdd 0 pf_switch_pair
 {wires({"lo_p": "lo_p", "lo_n": "lo_n"})}.control
 dc Vin_p 0 {os.environ['SIGNOFF_VDD']} 1m
@@ -518,7 +519,7 @@ def own_noise(log, node, devices):
     return own
 
 
-def lo_input_noise(crossing):
+def lo_input_noise(crossing, current):
     """Each pf_lo_input stage's own output noise at the LO, with the two chains held by one DC source at the gates'
     crossing, and the level of each stage's output there, by side and stage as (node, V^2/Hz, V).
 
@@ -551,7 +552,7 @@ Rlon lon 0 50 noisy=0
 Xlip lop hold hold buf_p vdd 0 pf_lo_input
 Xlin lon hold hold buf_n vdd 0 pf_lo_input
 Xdrv buf_p buf_n lo_p lo_n vdd 0 pf_lo_driver
-Itail tail 0 0
+Itail tail 0 {current}
 Xsw tail lo_p lo_n vdd vdd 0 pf_switch_pair
 {wires({"lo_p": "lo_p", "lo_n": "lo_n"})}.option reltol=1e-6
 .control

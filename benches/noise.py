@@ -14,14 +14,14 @@ from benches.blockruns import (LO_SIDES, BenchError, F_LO, HARMONICS, check_envi
 from model import noise
 
 
-def input_stages(lo, crossing):
+def input_stages(lo, crossing, current):
     """The LO input stages of both sides as jitter terms: own noise and held level from the held chain, slopes from
     the running one.
 
     pf_lo_driver is one more inversion, so a stage's rising edge sets a rising gate edge when an odd number of
     stages follow it in pf_lo_input.
     """
-    names, held = lo_input_noise(crossing)
+    names, held = lo_input_noise(crossing, current)
     slopes, gates = lo_slopes(lo, {node: level for node, _, level in held.values()})
     stages = []
     for (side, net), (node, density, _) in held.items():
@@ -46,8 +46,8 @@ def main():
         tail = fold.harmonic_power(values, c[0]) - float(np.sum(np.abs(c[1:]) ** 2))
         signal, _, _ = converted_current(lo)
         s_switch, gm_switch = switch_noise(lo, current, crossing)
-        s_driver = driver_noise(crossing)
-        names, stages = input_stages(lo, crossing)
+        s_driver = driver_noise(crossing, current)
+        names, stages = input_stages(lo, crossing, current)
         z_if, s_load, _ = load_noise(current)
         budget = noise.noise_budget(c=c, tail=tail, s_gm=s_gm, s_src=s_src, z_if=z_if, s_switch=s_switch,
                                     both_on=both, gm_switch=gm_switch, s_driver=s_driver, stages=stages,

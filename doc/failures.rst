@@ -176,3 +176,9 @@ Held LO chain off its crossing
    because the four inverters in series switch within one step, and every stage then sat away from its own crossing.
    The hold now comes from three sweeps in 1 mV, 1 uV and 1 nV steps, and the bench refuses a hold that leaves either
    gate more than 20 mV from the crossing.
+
+Driver noise with an idle pair
+   The driver's noise run held the switch pair with no tail current, so its gates loaded pf_lo_driver less than at
+   the crossing, where both switches conduct M1's current. At tt this read the driver's noise at the gates 1.45 times
+   high. The driver's run and the held input chain now carry M1's current in the pair's tail, and the NF estimate at
+   tt fell from 8.74 to 8.60 dB (the driver's share from 0.106 to 0.075).
