@@ -25,9 +25,9 @@ test-rtl: build/rtl/pf_cal_tb
 	vvp -n build/rtl/pf_cal_tb | tee build/rtl/pf_cal_tb.log
 	grep -q '^PASS$$' build/rtl/pf_cal_tb.log
 
-build/rtl/pf_cal_tb: rtl/pf_cal.sv tests/rtl/pf_cal_tb.sv
+build/rtl/pf_cal_tb: rtl/pf_cal.sv tests/rtl/pf_cal_tb.sv tests/rtl/pf_cal_model.svh
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -I tests/rtl -o $@ rtl/pf_cal.sv tests/rtl/pf_cal_tb.sv
 
 # the main job: power-up, calibration and conversion at typical
 system: rtl layout

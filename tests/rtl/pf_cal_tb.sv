@@ -2,7 +2,10 @@
 
 module pf_cal_tb;
 
-    localparam real LSB_MV = 2.3;
+    `include "pf_cal_model.svh"
+
+    localparam int RANDOM_SEARCHES = 2000;
+    localparam real EDGE_MV = 0.05;
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
@@ -14,6 +17,7 @@ module pf_cal_tb;
     logic done;
 
     real offset_mv;
+    real comparator_mv = 0.0;
     int failures = 0;
     int strobes;
     int cycles_from_start;
@@ -23,11 +27,11 @@ module pf_cal_tb;
 
     always #5 clk = ~clk;
 
-    // behavioural comparator on the trimmed offset
+    // behavioural dac and comparator on the trimmed offset
     real residual_mv;
     always_comb begin
-        residual_mv = offset_mv - (trim_sign ? 1.0 : -1.0) * trim * LSB_MV;
-        decision = strobe ? (residual_mv > 0.0) : 1'b0;
+        residual_mv = offset_mv - (trim_sign ? LSB_POS_MV * trim : -LSB_NEG_MV * trim);
+        decision = strobe ? (residual_mv + comparator_mv > 0.0) : 1'b0;
     end
 
     always @(posedge clk) begin
@@ -42,9 +46,9 @@ module pf_cal_tb;
         end
     end
 
-    task automatic run_search(input real offset, input int expected_code);
-        int code;
+    task automatic run_search(input real offset, input real comparator, output int code);
         offset_mv = offset;
+        comparator_mv = comparator;
         strobes = 0;
         first_strobe = -1;
         @(negedge clk);
@@ -54,10 +58,54 @@ module pf_cal_tb;
         start = 1'b0;
         repeat (60) @(negedge clk);
         code = trim_sign ? int'(trim) : -int'(trim);
-        if (!done || code != expected_code || strobes != 6 || first_strobe < 12) begin
-            $display("FAIL offset %0.2f mV: done %0d code %0d expected %0d strobes %0d first strobe at cycle %0d",
-                     offset, done, code, expected_code, strobes, first_strobe);
+        if (!done || strobes != 6 || first_strobe < 12) begin
+            $display("FAIL offset %0.3f mV: done %0d strobes %0d first strobe at cycle %0d", offset, done, strobes,
+                     first_strobe);
             failures++;
+        end
+    endtask
+
+    function automatic int floor_code(input real offset);
+        real lsb;
+        int magnitude;
+        lsb = offset > 0.0 ? LSB_POS_MV : LSB_NEG_MV;
+        magnitude = int'($floor((offset < 0.0 ? -offset : offset) / lsb));
+        if (magnitude > 31) magnitude = 31;
+        return offset > 0.0 ? magnitude : -magnitude;
+    endfunction
+
+    // the code with no comparator offset
+    task automatic check_code(input real offset);
+        int code;
+        run_search(offset, 0.0, code);
+        if (code != floor_code(offset)) begin
+            $display("FAIL offset %0.3f mV: code %0d expected %0d", offset, code, floor_code(offset));
+            failures++;
+        end
+    endtask
+
+    // within half an lsb plus the comparator's offset of the true code, or full scale beyond the range
+    task automatic check_bound(input real offset, input real comparator);
+        int code;
+        real seen, lsb, centre, error, allowed;
+        run_search(offset, comparator, code);
+        seen = offset + comparator;
+        lsb = seen > 0.0 ? LSB_POS_MV : LSB_NEG_MV;
+        if ((seen < 0.0 ? -seen : seen) >= 31 * lsb) begin
+            if (code != (seen > 0.0 ? 31 : -31)) begin
+                $display("FAIL offset %0.3f mV, comparator %0.3f mV beyond the range: code %0d", offset, comparator,
+                         code);
+                failures++;
+            end
+        end else begin
+            centre = (seen > 0.0 ? 1.0 : -1.0) * ((code < 0 ? -code : code) + 0.5) * lsb;
+            error = offset - centre;
+            allowed = 0.5 * lsb + (comparator < 0.0 ? -comparator : comparator) + 1e-6;
+            if ((error < 0.0 ? -error : error) > allowed) begin
+                $display("FAIL offset %0.3f mV, comparator %0.3f mV: code %0d is %0.3f mV from the offset", offset,
+                         comparator, code, error);
+                failures++;
+            end
         end
     endtask
 
@@ -70,7 +118,14 @@ module pf_cal_tb;
         end
     endtask
 
+    int seed = 1;
+    int span_uv = int'(1000.0 * (RANGE_POS_MV > RANGE_NEG_MV ? RANGE_POS_MV : RANGE_NEG_MV) + 4000.0 * LSB_POS_MV);
+    int sigma_uv = int'(1000.0 * COMPARATOR_SIGMA_MV);
+    real edges[6];
+
     initial begin
+        edges = '{31 * LSB_POS_MV - EDGE_MV, 31 * LSB_POS_MV + EDGE_MV, 32 * LSB_POS_MV + EDGE_MV,
+                  31 * LSB_NEG_MV - EDGE_MV, 31 * LSB_NEG_MV + EDGE_MV, 0.5 * LSB_POS_MV};
         offset_mv = 0.0;
         #1 rst_n = 1'b0;
         #1 check_known("in reset");
@@ -87,18 +142,25 @@ module pf_cal_tb;
             failures++;
         end
 
-        for (int step = -90; step <= 90; step++) begin
-            real offset;
-            int magnitude;
-            offset = step * 0.83 + 0.1;
-            magnitude = int'($floor((offset < 0 ? -offset : offset) / LSB_MV));
-            if (magnitude > 31) magnitude = 31;
-            run_search(offset, offset > 0 ? magnitude : -magnitude);
+        for (int step = -90; step <= 90; step++) check_code(step * 0.83 + 0.1);
+
+        // range edges and just beyond, both signs
+        foreach (edges[i]) begin
+            check_code(edges[i]);
+            check_code(-edges[i]);
+        end
+
+        // seeded offsets across the range and past it, each with its own comparator offset
+        for (int i = 0; i < RANDOM_SEARCHES; i++) begin
+            real offset, comparator;
+            offset = $dist_uniform(seed, -span_uv, span_uv) / 1000.0;
+            comparator = $dist_normal(seed, 0, sigma_uv) / 1000.0;
+            check_bound(offset, comparator);
         end
 
         // a repeated start searches again from code 0
-        run_search(40.1, 17);
-        run_search(-5.2, -2);
+        check_code(40.1);
+        check_code(-5.2);
 
         // reset in the middle of a search returns to code 0 and idles
         offset_mv = 30.0;
