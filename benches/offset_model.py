@@ -6,7 +6,8 @@ import pathlib
 import sys
 
 from benches.blockruns import BenchError, check_environment, coils
-from benches.offset_runs import CLOCK, SETTLE_CYCLES, comparator_runs, dc_runs, mismatch_runs, pair_runs
+from benches.offset_runs import (CLOCK, SETTLE_CYCLES, comparator_runs, dc_runs, lo_mismatch_runs, mismatch_runs,
+                                 pair_runs)
 from measure import signals
 from model import offset
 
@@ -20,14 +21,18 @@ def parameters():
     pair = pair_runs(lo)
     comparator = comparator_runs(lo, dc)
     spreads, seeds = mismatch_runs(dc, pair["crossing"])
+    duty_spread, lo_seeds = lo_mismatch_runs(dc, pair["crossing"])
     return {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
         "source": "block runs on signoff's netlist of the corner, extracted core",
         "mismatch_seeds": seeds,
+        "lo_mismatch_seeds": lo_seeds,
         "systematic_mv": pair["systematic_mv"],
         "contributions": {
             "load": {"sensitivity": dc["load_sensitivity_mv"], "spread": spreads["load"]},
             "pair": {"sensitivity": pair["pair_sensitivity"], "spread": 1e3 * spreads["pair"]},
+            "lo_duty": {"sensitivity": 10 * pair["pair_sensitivity"] / pair["duty_slope"],
+                        "spread": 100 * duty_spread},
             "follower": {"sensitivity": dc["follower_sensitivity"], "spread": 1e3 * spreads["follower"]},
         },
         "dac": {"weights_pos_mv": dc["weights_pos_mv"], "weights_neg_mv": dc["weights_neg_mv"],
@@ -39,6 +44,7 @@ def parameters():
         "m1_current_ma": 1e3 * dc["m1_current"],
         "crossing_v": pair["crossing"],
         "preamp_gain": comparator["preamp_gain"],
+        "duty_slope_per_mv": 1e-3 * pair["duty_slope"],
     }
 
 

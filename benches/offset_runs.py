@@ -11,6 +11,9 @@ from benches.blockruns import BenchError, F_LO, front_end, if_load, lo_chain, ru
 from measure import signals
 
 SEEDS = range(101, 125)
+LO_SEEDS = range(201, 217)
+DUTY_SHIFT = 2e-3
+LO_SETTLE = 6e-9
 PAIR_SHIFT = 5e-3
 LOAD_SCALE = 1.01
 FOLLOWER_SHIFT = 1e-3
@@ -151,16 +154,73 @@ wrdata offset_pair_shift.txt {probes}
         table = signals.read_table(folder / name)
         means.append(signals.mean_over_periods(table["time"], table["v(ifp)"] - table["v(ifn)"], SETTLE_START,
                                                PERIODS, 1 / F_LO))
-    grid, lo_p = signals.window(table["time"], table["v(lo_p)"], SETTLE_START, PERIODS / F_LO)
-    _, lo_n = signals.window(table["time"], table["v(lo_n)"], SETTLE_START, PERIODS / F_LO)
+    grid, lo_p = signals.window(table["time"], table["v(lo_p)"], SETTLE_START, PERIODS / F_LO, 2000)
+    _, lo_n = signals.window(table["time"], table["v(lo_n)"], SETTLE_START, PERIODS / F_LO, 2000)
     near = np.abs(lo_p - lo_n) < 0.02 * np.max(np.abs(lo_p - lo_n))
     if not near.any():
         raise BenchError("lo_p and lo_n never cross")
+    duty_slope = (duty(grid, lo_p + DUTY_SHIFT, lo_n) - duty(grid, lo_p - DUTY_SHIFT, lo_n)) / (2 * DUTY_SHIFT)
+    if duty_slope <= 0:
+        raise BenchError("the share of the period with lo_p above lo_n does not rise with lo_p")
     return {
         "systematic_mv": 1e3 * means[0],
         "pair_sensitivity": (means[1] - means[0]) / PAIR_SHIFT,
         "crossing": float(np.mean((lo_p + lo_n)[near] / 2)),
+        "duty_slope": duty_slope,
     }
+
+
+def duty(time, lo_p, lo_n):
+    """The share of a whole number of periods in which lo_p is above lo_n, from interpolated crossings."""
+    time, lo_p, lo_n = (np.asarray(values, dtype=float) for values in (time, lo_p, lo_n))
+    if time.ndim != 1 or len(time) < 8 or lo_p.shape != time.shape or lo_n.shape != time.shape:
+        raise BenchError("the duty needs two waveforms on one grid of at least 8 points")
+    difference = lo_p - lo_n
+    if np.any(np.diff(time) <= 0) or not np.all(np.isfinite(difference)):
+        raise BenchError("the duty needs rising times and finite values")
+    above = 0.0
+    for index in range(len(time) - 1):
+        left, right = difference[index], difference[index + 1]
+        step = time[index + 1] - time[index]
+        if left > 0 and right > 0:
+            above += step
+        elif (left > 0) != (right > 0):
+            share = left / (left - right)
+            above += step * (share if left > 0 else 1 - share)
+    return above / (time[-1] - time[0])
+
+
+def lo_mismatch_runs(dc, crossing):
+    """The spread of the LO's duty at the switch gates over seeded mismatch runs of the LO chain, loaded by the pair
+    with M1's current."""
+    body = lo_chain() + f"""
+Vdd vdd 0 {{vdd}}
+Itail tail 0 {dc['m1_current']}
+Xsw tail lo_p lo_n drain_p drain_n 0 pf_switch_pair
+Vhold drain_p 0 {dc['hold']}
+Vhold_n drain_n 0 {dc['hold']}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+save v(lo_p) v(lo_n)
+tran 1p {LO_SETTLE + PERIODS / F_LO} 0 2p
+wrdata offset_lo.txt v(lo_p) v(lo_n)
+.endc
+"""
+    duties = []
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    for seed in LO_SEEDS:
+        with mismatch_header(seed):
+            run(f"offset_lo_{seed}", body)
+        table = signals.read_table(folder / "offset_lo.txt")
+        grid, lo_p = signals.window(table["time"], table["v(lo_p)"], LO_SETTLE, PERIODS / F_LO, 2000)
+        _, lo_n = signals.window(table["time"], table["v(lo_n)"], LO_SETTLE, PERIODS / F_LO, 2000)
+        duties.append(duty(grid, lo_p, lo_n))
+    spread = float(np.std(duties, ddof=1))
+    if spread <= 0:
+        raise BenchError("the LO's duty did not move over the seeds, so they drew no mismatch")
+    return spread, len(LO_SEEDS)
 
 
 def comparator_runs(lo, dc):
