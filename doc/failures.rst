@@ -161,3 +161,8 @@ Noise temperature of a resistor
 System bench too slow
    With a 2 ps maximum step the system bench took 5.8 CPU minutes at tt, against its budget of 2.5. A 5 ps maximum
    step changed the conversion bench's gain by under 0.01 dB and brings the system bench to 2.4 minutes.
+
+Noise analysis lost after a save
+   The offset bench's comparator run first saved the two preamplifier outputs for its step transient, then ran AC
+   and noise analyses in the same control block. ngspice applies a save line to every later analysis, so the AC run
+   had no pin voltages and the noise run wrote no data. The AC and noise analyses now run before the save line.
