@@ -31,8 +31,7 @@ def parameters():
         "contributions": {
             "load": {"sensitivity": dc["load_sensitivity_mv"], "spread": spreads["load"]},
             "pair": {"sensitivity": pair["pair_sensitivity"], "spread": 1e3 * spreads["pair"]},
-            "lo_duty": {"sensitivity": 10 * pair["pair_sensitivity"] / pair["duty_slope"],
-                        "spread": 100 * duty_spread},
+            "lo_duty": {"sensitivity": pair["duty_sensitivity_mv"], "spread": 100 * duty_spread},
             "follower": {"sensitivity": dc["follower_sensitivity"], "spread": 1e3 * spreads["follower"]},
         },
         "dac": {"weights_pos_mv": dc["weights_pos_mv"], "weights_neg_mv": dc["weights_neg_mv"],
@@ -44,7 +43,7 @@ def parameters():
         "m1_current_ma": 1e3 * dc["m1_current"],
         "crossing_v": pair["crossing"],
         "preamp_gain": comparator["preamp_gain"],
-        "duty_slope_per_mv": 1e-3 * pair["duty_slope"],
+        "duty_probe_pct": pair["duty_probe_pct"],
     }
 
 

@@ -12,8 +12,8 @@ from measure import signals
 
 SEEDS = range(101, 125)
 LO_SEEDS = range(201, 217)
-DUTY_SHIFT = 2e-3
-LO_SETTLE = 6e-9
+DUTY_PROBE = 20e-3
+LO_SETTLE = 10e-9
 PAIR_SHIFT = 5e-3
 LOAD_SCALE = 1.01
 FOLLOWER_SHIFT = 1e-3
@@ -81,7 +81,7 @@ def dc_runs(lo):
         raise BenchError("the IF load of the block runs has changed")
     high = vdd()
     lines = [probe, ".param rscale=1 fshift=0", body, code_sources([0] * 6),
-             "Vlo_p lo_p 0 {vdd}\nVlo_n lo_n 0 {vdd}", ".control", "op",
+             "Vlo_p lo_p 0 {vdd}\nVlo_n lo_n 0 {vdd}", ".control", "set num_threads=1", "op",
              "let pins = v(ifp) - v(ifn)", "let side_p = v(vdd) - v(ifp_int)", "let side_n = v(vdd) - v(ifn_int)",
              "let current_p = abs(i(vsense_p))", "let current_n = abs(i(vsense_n))",
              "let common = (v(ifp) + v(ifn)) / 2", "let hold = (v(ifp_int) + v(ifn_int)) / 2",
@@ -124,49 +124,57 @@ def dc_runs(lo):
 
 
 def pair_runs(lo):
-    """The pins' offset without mismatch, its change with a source in series with the ifp switch's gate, and the
-    gates' crossing voltage, from two transients of the front end with the LO chain and the IF load."""
+    """The pins' offset without mismatch, its change with a source in series with the ifp switch's gate, its change
+    with the LO's duty, and the gates' crossing voltage, from three transients of the front end with the LO chain
+    and the IF load.
+
+    The duty is moved by a source at the ifp phase's driver input, which shifts that driver's trip point, so the
+    switch gates see the edge timing that a trip-point mismatch in the chain gives them.
+    """
     body = front_end(lo, loaded=True)
-    if "Xsw tail lo_p lo_n " not in body:
-        raise BenchError("the front end of the block runs has changed")
+    chain = lo_chain()
+    if "Xsw tail lo_p lo_n " not in body or "Xdrv buf_p buf_n " not in chain:
+        raise BenchError("the front end or the LO chain of the block runs has changed")
     body = body.replace("Xsw tail lo_p lo_n ", "Xsw tail lo_gate lo_n ") + "Vshift lo_gate lo_p dc {shift}\n"
+    chain = chain.replace("Xdrv buf_p buf_n ", "Xdrv driver_p buf_n ") + "Vduty driver_p buf_p dc {duty_shift}\n"
     stop = SETTLE_START + PERIODS / F_LO
     probes = "v(ifp) v(ifn) v(lo_p) v(lo_n)"
-    body += ".param shift=0\n" + lo_chain() + f"""
+    runs = {"base": "", "shift": f"alterparam shift={PAIR_SHIFT}\nreset\n",
+            "duty": f"alterparam shift=0\nalterparam duty_shift={DUTY_PROBE}\nreset\n"}
+    analyses = "".join(f"{change}save {probes}\ntran 1p {stop} 0 2p\nwrdata offset_pair_{name}.txt {probes}\n"
+                       for name, change in runs.items())
+    body += ".param shift=0 duty_shift=0\n" + chain + f"""
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save {probes}
-tran 1p {stop} 0 2p
-wrdata offset_pair_base.txt {probes}
-alterparam shift={PAIR_SHIFT}
-reset
-save {probes}
-tran 1p {stop} 0 2p
-wrdata offset_pair_shift.txt {probes}
-.endc
+{analyses}.endc
 """
     run("offset_pair", body)
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    means = []
-    for name in ("offset_pair_base.txt", "offset_pair_shift.txt"):
-        table = signals.read_table(folder / name)
-        means.append(signals.mean_over_periods(table["time"], table["v(ifp)"] - table["v(ifn)"], SETTLE_START,
-                                               PERIODS, 1 / F_LO))
-    grid, lo_p = signals.window(table["time"], table["v(lo_p)"], SETTLE_START, PERIODS / F_LO, 2000)
-    _, lo_n = signals.window(table["time"], table["v(lo_n)"], SETTLE_START, PERIODS / F_LO, 2000)
-    near = np.abs(lo_p - lo_n) < 0.02 * np.max(np.abs(lo_p - lo_n))
-    if not near.any():
-        raise BenchError("lo_p and lo_n never cross")
-    duty_slope = (duty(grid, lo_p + DUTY_SHIFT, lo_n) - duty(grid, lo_p - DUTY_SHIFT, lo_n)) / (2 * DUTY_SHIFT)
-    if duty_slope <= 0:
-        raise BenchError("the share of the period with lo_p above lo_n does not rise with lo_p")
+    means, duties = {}, {}
+    for name in runs:
+        table = signals.read_table(folder / f"offset_pair_{name}.txt")
+        means[name] = signals.mean_over_periods(table["time"], table["v(ifp)"] - table["v(ifn)"], SETTLE_START,
+                                                PERIODS, 1 / F_LO)
+        grid, lo_p = signals.window(table["time"], table["v(lo_p)"], SETTLE_START, PERIODS / F_LO, 2000)
+        _, lo_n = signals.window(table["time"], table["v(lo_n)"], SETTLE_START, PERIODS / F_LO, 2000)
+        duties[name] = duty(grid, lo_p, lo_n)
+        if name == "base":
+            near = np.abs(lo_p - lo_n) < 0.02 * np.max(np.abs(lo_p - lo_n))
+            if not near.any():
+                raise BenchError("lo_p and lo_n never cross")
+            crossing = float(np.mean((lo_p + lo_n)[near] / 2))
+    moved = duties["duty"] - duties["base"]
+    if abs(moved) < 1e-4:
+        raise BenchError(f"the driver's input shift moved the LO's duty by only {100 * moved:.4f}%")
     return {
-        "systematic_mv": 1e3 * means[0],
-        "pair_sensitivity": (means[1] - means[0]) / PAIR_SHIFT,
-        "crossing": float(np.mean((lo_p + lo_n)[near] / 2)),
-        "duty_slope": duty_slope,
+        "systematic_mv": 1e3 * means["base"],
+        "pair_sensitivity": (means["shift"] - means["base"]) / PAIR_SHIFT,
+        "duty_sensitivity_mv": 1e3 * (means["duty"] - means["base"]) / (100 * moved),
+        "duty_probe_pct": 100 * moved,
+        "crossing": crossing,
     }
 
 
@@ -200,6 +208,7 @@ Xsw tail lo_p lo_n drain_p drain_n 0 pf_switch_pair
 Vhold drain_p 0 {dc['hold']}
 Vhold_n drain_n 0 {dc['hold']}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
@@ -244,6 +253,7 @@ Vlo_n lo_n 0 {{vdd}}
 Iac_p ifp 0 dc 0 ac 0.5
 Iac_n ifn 0 dc 0 ac -0.5
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
@@ -332,6 +342,7 @@ Vin_p in_p 0 {dc['common']}
 Vin_n in_n 0 {dc['common']}
 Xcmp in_p in_n low decision vbp vdd 0 pf_comparator
 .control
+set num_threads=1
 op
 let pair = i(vsense_p) - i(vsense_n)
 let preamp = v(xcmp.pre_p) - v(xcmp.pre_n)
