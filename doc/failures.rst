@@ -166,3 +166,11 @@ Noise analysis lost after a save
    The offset bench's comparator run first saved the two preamplifier outputs for its step transient, then ran AC
    and noise analyses in the same control block. ngspice applies a save line to every later analysis, so the AC run
    had no pin voltages and the noise run wrote no data. The AC and noise analyses now run before the save line.
+
+LO duty term read high
+   The offset model first turned the LO's duty spread into a gate-referred shift through the duty's slope against a
+   DC shift of one switch gate, and gave a raw sigma of 22.8 mV at ss_cold. Four seeded transients of the front end,
+   LO chain and IF load at ss_cold followed the duty with about 7 mV per percent, against 24.9 mV per percent from
+   that equivalence, because a DC gate shift also moves the current split over the whole overlap while a timing
+   error does not. The duty's sensitivity now comes from a transient in which the ifp driver's trip point is shifted
+   (8.9 mV per percent at ss_cold), and those four transients agree with it within the pair's own spread.
