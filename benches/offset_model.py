@@ -21,7 +21,7 @@ def parameters():
     pair = pair_runs(lo)
     comparator = comparator_runs(lo, dc)
     spreads, seeds = mismatch_runs(dc, pair["crossing"])
-    duty_spread, lo_seeds = lo_mismatch_runs(dc, pair["crossing"])
+    duty_spread, lo_seeds = lo_mismatch_runs(dc)
     return {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
         "source": "block runs on signoff's netlist of the corner, extracted core",

@@ -7,7 +7,7 @@ import re
 
 import numpy as np
 
-from benches.blockruns import BenchError, F_LO, front_end, if_load, lo_chain, run, value, wires
+from benches.blockruns import BenchError, F_LO, front_end, lo_chain, run, value
 from measure import signals
 
 SEEDS = range(101, 125)
@@ -198,7 +198,7 @@ def duty(time, lo_p, lo_n):
     return above / (time[-1] - time[0])
 
 
-def lo_mismatch_runs(dc, crossing):
+def lo_mismatch_runs(dc):
     """The spread of the LO's duty at the switch gates over seeded mismatch runs of the LO chain, loaded by the pair
     with M1's current."""
     body = lo_chain() + f"""
