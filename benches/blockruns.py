@@ -66,10 +66,11 @@ def value(log, name):
 
 def fingers(cell, instance, gate, drain):
     """The devices of a cell in signoff's netlist whose gate is on a net and whose channel reaches the drain net named
-    here, as vector prefixes with the sign of each one's [id].
+    here, as vector prefixes.
 
     Drawn cells come back from extraction as single fingers, named and oriented as Magic found them. BSIM4 reports
-    [id] in the direction that the channel conducts, whichever terminal the netlist names first, so every sign is +1.
+    [id] in the direction that the channel conducts, whichever terminal the netlist names first, so the fingers'
+    currents add with one sign.
     """
     text = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     text = re.sub(r"\n\+", " ", text)
@@ -86,15 +87,24 @@ def fingers(cell, instance, gate, drain):
             continue
         if drain not in (nodes[0], nodes[2]) or nodes[0] == nodes[2]:
             raise BenchError(f"{cell}: {name} on {gate} does not reach {drain}")
-        devices.append((f"@m.{instance}.{name}.m{model}", 1))
+        devices.append(f"@m.{instance}.{name}.m{model}")
     if not devices:
         raise BenchError(f"{cell} has no device on {gate}")
     return devices
 
 
 def total(devices, quantity="id"):
-    """An ngspice expression for the signed sum of one quantity over devices."""
-    return " + ".join(f"{sign}*{prefix}[{quantity}]" for prefix, sign in devices)
+    """An ngspice expression for the sum of one quantity over devices."""
+    return " + ".join(f"{prefix}[{quantity}]" for prefix in devices)
+
+
+def core_fingers():
+    """The pair's fingers on each side and M1's, the groups whose channel currents the commutation runs read."""
+    return {
+        "p": fingers("pf_switch_pair", "xsw", "lo_p", "ifp_int"),
+        "n": fingers("pf_switch_pair", "xsw", "lo_n", "ifn_int"),
+        "m1": fingers("pf_transconductor", "xgm", "gate", "tail"),
+    }
 
 
 def top_wires():
@@ -283,13 +293,9 @@ def commutation(lo, current):
     is the change of the pair's differential channel current over the mean change of M1's channel current.
     """
     step = gate_step(lo, current)
-    groups = {
-        "p": fingers("pf_switch_pair", "xsw", "lo_p", "ifp_int"),
-        "n": fingers("pf_switch_pair", "xsw", "lo_n", "ifn_int"),
-        "m1": fingers("pf_transconductor", "xgm", "gate", "tail"),
-    }
-    vectors = [f"{prefix}[id]" for group in groups.values() for prefix, _ in group]
-    saturation = f"{groups['m1'][0][0]}[vdsat]"
+    groups = core_fingers()
+    vectors = [f"{prefix}[id]" for group in groups.values() for prefix in group]
+    saturation = f"{groups['m1'][0]}[vdsat]"
     probes = " ".join(["v(lo_p) v(lo_n) v(tail) v(source)", saturation] + vectors)
     body = front_end(lo, loaded=True) + lo_chain() + f"""
 .param extra=0
@@ -317,7 +323,7 @@ wrdata pair_step.txt {probes}
         return signals.window(table["time"], table[name], SETTLE, length, 2000)
 
     def channel(table, group):
-        sums = [sign * trace(table, f"{prefix}[id]")[1] for prefix, sign in groups[group]]
+        sums = [trace(table, f"{prefix}[id]")[1] for prefix in groups[group]]
         return trace(table, "v(lo_p)")[0], np.sum(sums, axis=0)
 
     grid, base_p = channel(base, "p")
@@ -356,12 +362,8 @@ def converted_current(lo):
     into M1 at 2 f_LO - f_RF, which the pair converts to the same IF. A p(t) from a DC step cannot see that term,
     so the conversion's own coefficient is taken here. The window is the 20 ns common period of RF, LO and IF.
     """
-    groups = {
-        "p": fingers("pf_switch_pair", "xsw", "lo_p", "ifp_int"),
-        "n": fingers("pf_switch_pair", "xsw", "lo_n", "ifn_int"),
-        "m1": fingers("pf_transconductor", "xgm", "gate", "tail"),
-    }
-    vectors = " ".join(f"{prefix}[id]" for group in groups.values() for prefix, _ in group)
+    groups = core_fingers()
+    vectors = " ".join(f"{prefix}[id]" for group in groups.values() for prefix in group)
     difference = total(groups["p"]) + " - (" + total(groups["n"]) + ")"
     body = front_end(lo, loaded=True).replace("Vemf emf 0 dc 0 ac 1", f"Vemf emf 0 sin(0 {2 * TONE} {F_RF})")
     body += lo_chain() + f"""
@@ -387,7 +389,7 @@ wrdata tone.txt if_current m1_current
 
 def switch_noise(lo, current, crossing):
     """Differential output noise current of the pair with both gates at the crossing, and one switch's gm there."""
-    gm = " + ".join(f"abs({prefix}[gm])" for prefix, _ in fingers("pf_switch_pair", "xsw", "lo_p", "ifp_int"))
+    gm = " + ".join(f"abs({prefix}[gm])" for prefix in fingers("pf_switch_pair", "xsw", "lo_p", "ifp_int"))
     body = f"""
 Itail tail 0 {current}
 Vlo_p lo_p 0 dc {crossing} ac 1

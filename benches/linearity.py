@@ -4,8 +4,8 @@ import os
 import pathlib
 import sys
 
-from benches.blockruns import (BenchError, F_IF, F_RF, TONE_LENGTH, TONE_START, check_environment, fingers,
-                               front_end, if_load, lo_chain, run, settings, signals, total, value)
+from benches.blockruns import (BenchError, F_IF, F_RF, TONE_LENGTH, TONE_START, check_environment, core_fingers,
+                               fingers, front_end, if_load, lo_chain, run, settings, signals, total, value)
 from model import linearity
 
 # the fit ends near the compression point, because the loss grows more slowly than A^2 above it, and points at 40
@@ -22,12 +22,8 @@ def folder():
 def transfer(lo):
     """M1's channel current and the pair's differential IF current at the RF tone's frequencies, at each available
     amplitude in LEVELS, with the input network, the loaded pair and the LO chain as in converted_current."""
-    groups = {
-        "p": fingers("pf_switch_pair", "xsw", "lo_p", "ifp_int"),
-        "n": fingers("pf_switch_pair", "xsw", "lo_n", "ifn_int"),
-        "m1": fingers("pf_transconductor", "xgm", "gate", "tail"),
-    }
-    vectors = " ".join(f"{prefix}[id]" for group in groups.values() for prefix, _ in group)
+    groups = core_fingers()
+    vectors = " ".join(f"{prefix}[id]" for group in groups.values() for prefix in group)
     difference = total(groups["p"]) + " - (" + total(groups["n"]) + ")"
     body = front_end(lo, loaded=True).replace("Vemf emf 0 dc 0 ac 1", f"Vemf emf 0 sin(0 {{2 * level}} {F_RF})")
     body += lo_chain() + f".param level={LEVELS[0]}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
