@@ -440,16 +440,37 @@ print s_driver
     return value(log, "s_driver")
 
 
-def load_noise(current):
-    """Transimpedance from the pair's differential current to the pins, the load's own output noise at the pins,
-    and the transimpedance to the IF nodes."""
-    body = f"""
+def load_drive(current):
+    """The top's IF load with its bias, carrying half of M1's current on each side and driven by a differential AC
+    current of 1 A."""
+    return f"""
 Vdd vdd 0 {{vdd}}
 Iref vdd iref 100u
 Xbias iref ib_gm vbn vbp vdd 0 pf_bias
 Ip ifp_int 0 dc {current / 2} ac 0.5
 In ifn_int 0 dc {current / 2} ac -0.5
-{if_load()}.control
+{if_load()}"""
+
+
+def m1_current(lo):
+    """M1's DC channel current in the front end, with the pair's drains held and one switch on."""
+    body = front_end(lo) + f"""
+Vlo_p lo_p 0 {{vdd}}
+Vlo_n lo_n 0 0
+.control
+op
+let m1_current = {total(fingers("pf_transconductor", "xgm", "gate", "tail"))}
+print m1_current
+.endc
+"""
+    return value(run("m1_current", body), "m1_current")
+
+
+def load_noise(current):
+    """Transimpedance from the pair's differential current to the pins, the load's own output noise at the pins,
+    and the transimpedance to the IF nodes."""
+    body = load_drive(current) + f"""
+.control
 ac lin 1 {F_IF} {F_IF}
 let z_if = mag(v(ifp) - v(ifn))
 let z_internal = mag(v(ifp_int) - v(ifn_int))

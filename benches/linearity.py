@@ -5,7 +5,7 @@ import pathlib
 import sys
 
 from benches.blockruns import (BenchError, F_IF, F_RF, TONE_LENGTH, TONE_START, check_environment, core_fingers,
-                               fingers, front_end, if_load, lo_chain, run, settings, signals, total, value)
+                               front_end, if_load, lo_chain, m1_current, run, settings, signals, total)
 from model import linearity
 
 # the fit ends near the compression point, because the loss grows more slowly than A^2 above it, and points at 40
@@ -81,19 +81,6 @@ wrdata swing_{index}.txt if_pins
         pins.append(abs(signals.tone(table["time"], table["if_pins"], F_IF, TONE_START, TONE_LENGTH)))
     return pins
 
-
-def m1_current(lo):
-    """M1's DC channel current in the front end, with the pair's drains held."""
-    body = front_end(lo) + f"""
-Vlo_p lo_p 0 {{vdd}}
-Vlo_n lo_n 0 0
-.control
-op
-let m1_current = {total(fingers("pf_transconductor", "xgm", "gate", "tail"))}
-print m1_current
-.endc
-"""
-    return value(run("m1_current", body), "m1_current")
 
 
 def main():

@@ -11,8 +11,8 @@ import sys
 
 import numpy as np
 
-from benches.blockruns import (BenchError, F_LO, check_environment, converted_current, fingers, front_end, if_load, run,
-                               settings, total, value)
+from benches.blockruns import (BenchError, F_LO, check_environment, converted_current, front_end, load_drive,
+                               m1_current, run, settings)
 from measure import signals
 from model import mixer
 
@@ -57,29 +57,11 @@ wrdata rf_band.txt port_real port_imag drain_real drain_imag
     return read("rf_grid.txt"), read("rf_band.txt")
 
 
-def m1_current(lo):
-    """M1's DC current, from the front end's operating point with one switch on."""
-    body = front_end(lo) + f"""
-Vlo_p lo_p 0 {{vdd}}
-Vlo_n lo_n 0 0
-.control
-op
-let m1_current = {total(fingers("pf_transconductor", "xgm", "gate", "tail"))}
-print m1_current
-.endc
-"""
-    return value(run("m1_current", body), "m1_current")
-
 
 def if_response(current):
     """The load's differential transimpedance to the pins over the IF grid."""
-    body = f"""
-Vdd vdd 0 {{vdd}}
-Iref vdd iref 100u
-Xbias iref ib_gm vbn vbp vdd 0 pf_bias
-Ip ifp_int 0 dc {current / 2} ac 0.5
-In ifn_int 0 dc {current / 2} ac -0.5
-{if_load()}.control
+    body = load_drive(current) + f"""
+.control
 set wr_singlescale
 set wr_vecnames
 ac lin {IF_POINTS} {IF_START} {IF_STOP}

@@ -78,9 +78,18 @@ The sign-off tool `signoff` must be installed; the project does not contain it. 
 signed off. SIGNOFF OPEN means that everything that failed is on the list `signoff/pending`, which CI prints first.
 Other tools used: ngspice 45, Icarus Verilog, Magic and Netgen (through `signoff`), Python 3 with NumPy, pytest and
 gdstk (installed by `.ci/run` with pip), and the SKY130 PDK under `$PDK_ROOT`.
-The datasheet's plot is drawn by `doc/plot_system.py` with Matplotlib, which CI does not run or install. The
-pictures of the drawn cells (`doc/layout_*.png`) are drawn from the GDS by `doc/plot_layout.py` with the klayout
-module of `$PYTHON_EXE`, also outside CI.
+The datasheet's curves are drawn by `make plots RUN=FOLDER` (`doc/plot_datasheet.py`, from the spec folder of a
+sign-off run) and its calibration plot by `doc/plot_system.py`, both with Matplotlib, which CI does not run or
+install. The pictures of the drawn cells (`doc/layout_*.png`) are drawn from the GDS by `doc/plot_layout.py` with the
+klayout module of `$PYTHON_EXE`, also outside CI.
+
+Longer runs outside CI, each of which writes its own record:
+
+| target | runs | record |
+|---|---|---|
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges | `crossings/results.md` |
+| `make operating` | conversion at the band edges, with the LO at 0.8 V a side, and with IREF 10% off | `operating/results.md` |
+| `make linearity` | two-tone IIP3, the 1 dB compression sweep and a -20 dBm blocker at tt, beside the model | `linearity/results.md` |
 
 ## Layout
 
@@ -119,7 +128,8 @@ value is lower. It is not simulated in any row.
 | `rtl/` | `pf_cal.sv`, the calibration search |
 | `benches/` | the decks and command benches that sign-off runs, with their measurement scripts in `benches/post/` |
 | `benches/blocks/` | block testbenches used while sizing |
-| `model/` | the folding sum (`fold.py`) and the conversion-gain model (`mixer.py`) |
+| `model/` | the mixer's equations: conversion gain (`mixer.py`), the folding sum (`fold.py`), the NF estimate (`noise.py`), offset and calibration (`offset.py`), linearity (`linearity.py`) and the RTL bench's include (`rtl_include.py`) |
+| `operating/`, `linearity/`, `crossings/` | runs outside CI and their records |
 | `measure/` | Fourier, offset, phase-margin and start-up measurements shared by the benches |
 | `gmid/` | gm/ID tables of the kit devices and their generator |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
