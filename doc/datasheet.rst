@@ -2,14 +2,66 @@ Puck-Fold datasheet
 ===================
 
 Puck-Fold is a 2.45 GHz single-balanced downconversion mixer on SKY130 with start-up offset calibration, for the
-receiver of a short-range radio. It converts RF at 2.45 GHz with a 2.5 GHz LO to a 50 MHz differential IF. At
-power-up the logic ``pf_cal`` searches the code of a sign-magnitude current DAC that cancels the IF offset, with the
-LO running and the RF input quiet.
+receiver of a short-range radio. It converts RF in the 2.400 to 2.4835 GHz band with an LO 50 MHz above it to a
+50 MHz differential IF. An inductively degenerated nfet_01v8 transconductor turns the RF voltage into a current, an
+nfet switching pair commutates it at the LO, and res_high_po loads with source followers turn it back into the IF
+voltage at the pins. At power-up the logic ``pf_cal`` searches the code of a sign-magnitude current DAC that cancels
+the IF offset, through a preamplified latch comparator that watches the pins while the LO runs and the RF input is
+quiet.
 
-Status: every figure on this sheet comes from schematic netlists with estimated wire loads, from runs made before the
-core was drawn. The core is now drawn, and the figures of the extracted core, with the coils retuned on it, are in the
-README's results table. This sheet has not been redrawn from them yet. Every NF figure is an estimate from .noise folded through the commutation
-function p(t); ngspice has no periodic noise analysis.
+The transconductor (M1 and its replica), the switching pair and the final LO inverters are drawn
+(``layout/core.py``). Their extracted netlists, capacitance only, are simulated in every run that this sheet quotes,
+with the other cells as schematics and the top's wire estimates between cells. Every NF figure is an estimate from
+.noise of the blocks, folded through the commutation function p(t), because ngspice has no periodic noise analysis.
+
+Block diagram
+-------------
+
+::
+
+                Lg        Ls                    +-------------------- vdd
+     rfin --||--LLL--+   LLL--vss               |   RL        RL
+            DC block |    |                  ifp_int         ifn_int --+--> followers --> ifp, ifn
+                     +--| M1 (pf_transconductor)  \   pf_switch_pair  /          |
+                            |                      +--- tail = M1 drain         +--> RC filter --> pf_comparator
+     lop --> pf_lo_input --> pf_lo_driver --> lo_p, lo_n (switch gates)         |           --> decision
+     lon --> pf_lo_input --/                                     pf_trim_dac <-- trim_sign, trim[4:0] <-- pf_cal
+     iref --> pf_bias, pf_gm_bias --> gate bias, follower sinks, DAC unit, comparator tail
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - cell
+     - drawn
+     - function
+   * - pf_transconductor
+     - yes
+     - M1, 35 fingers of 4 um at 0.15 um, with a 2-finger replica in the same row and its drain switch
+   * - pf_gm_bias
+     - no
+     - DC block, gate feed, level shift and the mirrors that bias M1 from its replica
+   * - pf_switch_pair
+     - yes
+     - two nfet switches of 8 fingers each, common centroid with a dummy at each end
+   * - pf_lo_input
+     - no
+     - self-biased input inverter and the squaring stages of one LO phase
+   * - pf_lo_driver
+     - yes
+     - final inverters of both phases, mirror images about the cell's centre
+   * - pf_load
+     - no
+     - res_high_po loads and the source followers to the pins
+   * - pf_trim_dac
+     - no
+     - 31 unit sinks, each bit steered to ifp_int, ifn_int or a dump
+   * - pf_comparator
+     - no
+     - RC filter at each input, pfet_01v8_lvt preamplifier, latch with reset
+   * - pf_bias
+     - no
+     - mirrors from IREF for the gate bias, follower sinks, DAC unit and comparator tail
 
 Pins
 ----
@@ -23,16 +75,16 @@ Pins
      - function
    * - vdd, vss
      - supply
-     - 1.62 to 1.98 V, -40 to 85 C
+     - 1.62 to 1.98 V
    * - iref
      - input
      - 100 uA reference current, drawn from vdd; it counts in the supply power
    * - rfin
      - input
-     - RF, 50 ohm, 2.45 GHz, DC-blocked inside
+     - RF, 50 ohm, DC-blocked inside
    * - lop, lon
      - input
-     - balanced 2.5 GHz LO, sinusoid of 0.4 V amplitude on each side behind 50 ohm, AC-coupled inside
+     - balanced LO, sinusoid behind 50 ohm on each side, AC-coupled inside
    * - ifp, ifn
      - output
      - differential IF from source followers, for a load of 1 pF from each pin to ground and 10 kohm between them
@@ -46,70 +98,268 @@ Pins
      - output
      - 1 when ifp is above ifn at the strobe
 
-``pf_cal`` takes clk (100 MHz), rst_n, start and decision. After reset it idles at code 0. Each rising start clears
-done, sets code 0, waits 12 clock cycles, decides the sign at code 0 and then the five magnitude bits from the top,
-four cycles a decision, and raises done. Raise start only with the LO running and the RF input quiet.
-
-Main figures
-------------
-
-From one ``signoff run signoff/puck_fold.toml`` of commit 6654194 (schematic, four corners: tt; ss_cold: ss, 1.62 V,
--40 C, high res and cap; ss_hot: ss, 1.62 V, 85 C, low; ff_cold: ff, 1.98 V, -40 C, high). The power figure is from
-the power bench at tt of commit 1582f99, which did not change a circuit.
+The calibration logic ``pf_cal`` (``rtl/pf_cal.sv``) sits beside the analog block:
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 16 14 14 16
+   :widths: 22 12 66
+
+   * - port
+     - direction
+     - function
+   * - clk
+     - input
+     - 100 MHz
+   * - rst_n
+     - input
+     - asynchronous reset, active low; release it after the supply ramp
+   * - start
+     - input
+     - a rising edge starts a calibration
+   * - decision
+     - input
+     - from the comparator
+   * - trim_sign, trim[4:0]
+     - output
+     - DAC code, sign and magnitude; code 0 while idle
+   * - strobe
+     - output
+     - comparator clock, one cycle a decision
+   * - done
+     - output
+     - high from the end of a search until the next start
+
+Operating conditions
+--------------------
+
+Each condition below was run on the whole mixer with the drawn core extracted. The runs are named beside each
+figure: the clean-clone CI run of commit a6f0df9 (``signoff run``, four corners), ``make operating`` of commit
+5d73b9e (``operating/results.md``) and ``make linearity`` of commit 2faa87e (``linearity/results.md``, tt only).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 50
+
+   * - condition
+     - range
+     - what was run
+   * - supply, temperature
+     - 1.62 to 1.98 V, -40 to 85 C
+     - the four corners of every row, and the crossings of the ranges (``make crossings``, commit f9adc43)
+   * - IREF
+     - 100 uA
+     - CVG moves by -0.29 dB at 90 uA and +0.25 dB at 110 uA (tt, ``make operating``)
+   * - LO level
+     - 0.2 to 0.8 V amplitude a side behind 50 ohm
+     - CVG at 0.2 V within 0.04 dB of that at 0.4 V at every corner (bench ``lo_level``, CI run); at 0.8 V
+       within 0.05 dB at every corner (``make operating``)
+   * - LO frequency
+     - the RF frequency plus 50 MHz, 2.450 to 2.5335 GHz
+     - the band edges below
+   * - RF band
+     - 2.400 to 2.4835 GHz
+     - at the band edges CVG is within -0.21 and +0.29 dB of its 2.45 GHz figure and S11 is at most -13.1 dB
+       (2.400 GHz at ss_hot), LO running, every corner (``make operating``)
+   * - RF level
+     - small signal up to about -30 dBm
+     - gain 0.08 dB down at -30 dBm and 1 dB down at -18.9 dBm available (tt, ``make linearity``)
+   * - blocker
+     - -20 dBm, 20 MHz from the wanted RF
+     - a 1 mV wanted tone loses 1.53 dB (tt, ``make linearity``); the model gives 1.67 dB at tt and 2.42 dB at
+       ff_cold (bench ``linearity``, CI run)
+   * - IF load
+     - 1 pF from each pin to ground, 10 kohm between the pins
+     - every bench
+   * - calibration
+     - LO running and RF quiet from start to done
+     - bench ``system`` and ``system_late_lo``
+
+Electrical characteristics
+--------------------------
+
+Over the four corners of the specification: tt; ss_cold (ss, 1.62 V, -40 C, high res and cap); ss_hot (ss, 1.62 V,
+85 C, low res and cap); ff_cold (ff, 1.98 V, -40 C, high res and cap). Unless a row says otherwise, each figure comes
+from the clean-clone CI run of commit a6f0df9, with the RF tone at 1 mV available (-50 dBm), the LO at 0.4 V a side,
+the IF at 50 MHz and the DAC at code 0. CVG is the differential IF voltage at the pins over the available RF voltage;
+the figure referred to the source's EMF is 6.02 dB lower.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 10 26
 
    * - quantity
-     - limit
+     - min
      - tt
-     - worst
-     - worst at
-   * - conversion gain to the pins, 1 mV available
-     - >= 8 dB
-     - 25.02 dB
-     - 23.07 dB
-     - ss_hot
-   * - gain at 100 MHz IF less gain at 50 MHz
-     - within +-3 dB
-     - -0.74 dB
-     - -1.00 dB
-     - ss_cold
+     - max
+     - unit
+     - source (bench)
+   * - conversion gain
+     - 20.89
+     - 22.94
+     - 24.91
+     - dB
+     - extracted core (``conversion``)
+   * - CVG at 100 MHz IF less CVG at 50 MHz
+     - -1.06
+     - -0.81
+     - -0.74
+     - dB
+     - extracted core (``conversion``)
+   * - CVG at 2 mV less CVG at 1 mV
+     - -0.008
+     - -0.004
+     - -0.003
+     - dB
+     - extracted core (``conversion``)
    * - S11 at 2.45 GHz, LO running
-     - <= -8 dB
-     - -17.1 dB
-     - -12.8 dB
-     - ff_cold
-   * - SSB NF (estimate)
-     - <= 17 dB
-     - 5.77 dB
-     - 6.78 dB
-     - ss_hot
-   * - IF offset after calibration, 8 mismatch samples a corner
-     - <= 10 mV
-     - 2.47 mV
-     - 2.47 mV
-     - tt sample 5
-   * - IF offset at code 0 (reported)
-     - none
-     - 11.8 mV
-     - 24.1 mV
-     - ss_cold
+     - -33.7
+     - -33.7
+     - -18.3
+     - dB
+     - extracted core (``conversion``)
+   * - SSB NF, estimate
+     - 6.39
+     - 8.60
+     - 10.10
+     - dB
+     - extracted core through the model (``noise``)
+   * - IF offset at code 0, 8 mismatch samples a corner
+     -
+     - 6.64
+     - 13.52
+     - mV
+     - extracted core (``system``), magnitude, worst sample
+   * - IF offset after calibration, 8 samples a corner
+     - 0.13
+     - 2.78
+     - 3.08
+     - mV
+     - extracted core (``system``), magnitude; tt is its worst sample
    * - supply power, DAC at full scale, IREF included
-     - <= 16 mW
-     - 10.01 mW
      -
+     - 10.56
      -
+     - mW
+     - extracted core (``power``), tt only
    * - LO start-up after the supply ramp
-     - <= 100 ns
-     - 4.8 ns
-     - 8.4 ns
-     - ss_cold
+     - 3.2
+     - 3.6
+     - 5.2
+     - ns
+     - extracted core (``lo_start``)
+   * - phase margin of the LO input's self-bias loop
+     - 87.0
+     - 93.9
+     - 97.7
+     - deg
+     - extracted core (``lo_loop``)
+   * - M1 current
+     - 2.14
+     - 2.52
+     - 2.98
+     - mA
+     - extracted core (``noise``)
+   * - model CVG less transistor CVG
+     - -0.48
+     - -0.19
+     - +0.11
+     - dB
+     - model and extracted core (``model``)
+   * - raw offset sigma
+     - 4.46
+     - 4.60
+     - 8.71
+     - mV
+     - model, 10,000 samples (``offset_model``)
+   * - offset after calibration, 99.9th percentile
+     - 3.11
+     - 3.48
+     - 3.55
+     - mV
+     - model, 10,000 samples (``offset_model``)
+   * - DAC LSB at the pins
+     - 1.48
+     - 1.63
+     - 1.76
+     - mV
+     - extracted core block runs (``offset_model``)
+   * - DAC range at the pins, each sign
+     - 46.0
+     - 50.5
+     - 54.5
+     - mV
+     - extracted core block runs (``offset_model``)
+   * - comparator offset sigma, referred to the pins
+     - 0.72
+     - 0.76
+     - 0.82
+     - mV
+     - 24 mismatch seeds a corner (``offset_model``)
+   * - IIP3
+     - -10.63
+     - -9.15
+     - -9.15
+     - dBm
+     - model (``linearity``); -10.45 dBm on transistors at tt
+   * - input 1 dB compression
+     - -20.52
+     - -19.05
+     - -19.05
+     - dBm
+     - model (``linearity``); -18.88 dBm on transistors at tt
 
-The same power run printed the least IF node voltage with full-scale trim, 1.414 V, and the least IF pin voltage,
-0.708 V, at tt (schematic). The runs at the crossings of the specification's ranges (hot with high res, fast and hot
-at low supply, cold with low res, sf and fs) are recorded in ``crossings/results.md`` with the commit that made them.
+The transistor figures at tt of the last two rows come from ``make linearity`` of commit 2faa87e. The model's IIP3 is
+1.31 dB above the two-tone run, a gap whose cause was not found. The offset samples of the system bench give a
+standard deviation of the signed raw offset of 3.66, 7.45, 4.72 and 2.77 mV at tt, ss_cold, ss_hot and ff_cold,
+beside the model's 4.60, 8.71, 5.60 and 4.46 mV. With 8 samples a corner that spread is known to about 25%.
+
+Conversion gain against IF frequency
+------------------------------------
+
+.. image:: cvg_if.png
+   :alt: conversion gain against IF frequency at the four corners
+
+The curves are the model's CVG, |c1| |Gm_port(f_LO - f_IF)| |Z(f_IF)|, with Gm_port and the load's transimpedance to
+the pins from AC runs of the extracted front end and the load at each corner (bench ``response``) and c1 from the
+RF-tone run at 50 MHz. The points are the transistor figures at 50 and 100 MHz (bench ``conversion``). Both come from
+the CI run of commit a6f0df9. From 10 to 150 MHz the model falls by 2.1 (ss_hot) to 3.2 dB (ss_cold).
+
+Input match against RF frequency
+--------------------------------
+
+.. image:: s11_rf.png
+   :alt: S11 against RF frequency at the four corners
+
+The curves are the small-signal S11 of the extracted front end with one switch held on (bench ``response``), and
+the points the S11 at 2.45 GHz with the LO running (bench ``conversion``), from the same CI run. The band is shaded
+and the dashed line is the specification's -8 dB. With the LO running the match differs from the small-signal
+curve by up to 7 dB, so the LO-running runs of ``make operating`` are the band-edge figures (at most -13.1 dB).
+
+Noise figure estimate by block
+------------------------------
+
+.. image:: nf_shares.png
+   :alt: share of the IF output noise by block at the four corners
+
+Each block's share of the IF output noise in the NF estimate, from bench ``noise`` of the same CI run, with the
+estimate above each bar. The transconductor's noise is folded through p(t) over 15 LO harmonics on both sidebands,
+the switch pair counts while both switches conduct, the LO driver and the LO input stages count as noise at the
+switch gates, and the input stages as timing jitter at their own crossings (0.71, 0.47 and 0.34 as/sqrt(Hz) for the
+three stages at tt). The first, self-biased stage of ``pf_lo_input`` is the largest LO term. Gate noise is taken as
+white at its density at f_LO over the both-on window's harmonics, which a one-off weighting of the static .noise
+spectra at tt found pessimistic for the first stage.
+
+Commutation function
+--------------------
+
+.. image:: p_of_t.png
+   :alt: p(t) over one LO period and the magnitude of its Fourier coefficients
+
+p(t) is the change of the pair's differential channel current over the change of M1's current for a 1% step of M1's
+gate bias, with the LO chain running and the IF load on the drains (bench ``noise`` at tt, same CI run). Its
+folding factor, the sum of |c_k|^2 over |c_1|^2 for k >= 1, is 1.126 against pi^2/8 = 1.234 for a square wave, and
+|c_1| is 0.618. The conversion itself uses c1 from an RF-tone run, 0.600 at tt, because the tail's swing at twice
+the LO puts an image current into M1 that p(t) cannot see.
 
 Calibration at power-up
 -----------------------
@@ -117,8 +367,37 @@ Calibration at power-up
 .. image:: system_tt.png
    :alt: IF offset and trim code against time in one system run
 
-The system bench at tt, mismatch sample 4 (``make system`` at commit 1582f99, schematic): the supply ramps for 10 ns,
-the LO runs from time 0, rst_n rises at 12 ns and start at 15 ns. The offset at code 0 holds until the sign decision; the
-search then ends at code -6 and done rises at 365 ns; from 405 ns a 1 mV tone at 2.45 GHz shows at the IF as a
-50 MHz wave. Over the 8 samples of that run, the offset after calibration was 0.29 to 2.47 mV and the conversion gain
-24.7 to 25.3 dB. The plot is drawn by ``doc/plot_system.py`` from the run's waveform file, which is not committed.
+``pf_cal`` holds code 0 after rst_n rises. A rising start clears done, and after a start count of 12 cycles it
+decides the sign at code 0, then sets the five magnitude bits from the top, keeping each bit while the decision still
+shows the first polarity. Each decision takes four cycles, three to settle after the code changes and one to strobe.
+Done rises 35 cycles after start, and the code is then held. Raise start only with the LO running and the RF input
+quiet, and give the LO at least the start count to reach full swing.
+
+The plot is the system bench at tt, mismatch sample 4, of the same CI run, drawn by ``doc/plot_system.py``. The
+supply ramps for 10 ns, rst_n rises at 12 ns and start at 15 ns. The offset at code 0 is -2.78 mV. The trials at
+codes 16, 8, 4 and 2 cross zero and are dropped, and so is code 1 at about -1 mV, so the search ends at code 0 and
+done rises at 365 ns. From 405 ns a 1 mV tone at 2.45 GHz shows at the IF as a 50 MHz wave. Over the 32 samples of
+that run the offset after calibration was 0.13 to 3.08 mV. With the LO and start 100 ns late at ss_cold (bench
+``system_late_lo``, 4 samples), done rises at 465 ns and the offset after calibration is at most 1.17 mV.
+
+The model repeats the search over 10,000 samples at each corner (bench ``offset_model``), with the DAC's LSB and unit
+mismatch, the comparator's offset and noise and the settling before each strobe from block runs at the corner. Every
+sample ends within 10 mV, and the worst within 4.6 mV.
+
+Drawn cells
+-----------
+
+.. image:: layout_pf_transconductor.png
+   :alt: layout of pf_transconductor
+
+.. image:: layout_pf_switch_pair.png
+   :alt: layout of pf_switch_pair
+
+.. image:: layout_pf_lo_driver.png
+   :alt: layout of pf_lo_driver
+
+The three cells are drawn by ``layout/core.py`` and pictured from their GDS by ``doc/plot_layout.py``. Each passes
+DRC and LVS in its own configuration of kind analog, with one row on the cell alone: M1's current over its
+replica's within 2% of 17.5, the pair's gate and drain capacitances balanced within 1%, and the LO edge at the switch
+gates within 100 ps (150 ps at ss_cold). M1's gate resistance is not in the capacitance-only extraction that the
+benches simulate.

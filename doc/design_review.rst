@@ -175,11 +175,12 @@ The landed schematic design was driven with inputs outside the benches' nominal 
        That is folded like the driver's term, gm_switch^2 times the both-on share, with gate noise taken as white at
        its f_LO density over the both-on window's harmonics. The sum is composed in ``model/noise.py``.
      - Bench ``noise`` at every corner (rows ``noise_figure`` and ``noise_figure_stretch``), which prints
-       ``share_lo_input`` and each stage's share and jitter density. With the drawn core extracted and the other
-       cells as schematics (commit b4103ff, one ``signoff sim`` run a corner in ``/tmp/noise/final_CORNER``), the NF
-       estimates are 8.74, 6.42, 10.23 and 7.67 dB at tt, ss_cold, ss_hot and ff_cold, of which the input stages
-       take 0.39, 0.30, 0.49 and 0.29, most of it the first stage.
-       The other terms are unchanged, so the estimate at tt rose by 2.15 dB from 6.59 dB.
+       ``share_lo_input`` and each stage's share and jitter density. In the clean-clone CI run of commit a6f0df9
+       (drawn core extracted, other cells as schematics) the NF estimates are 8.60, 6.39, 10.10 and 7.61 dB at tt,
+       ss_cold, ss_hot and ff_cold, of which the input stages take 0.41, 0.30, 0.51 and 0.29, most of it the first
+       stage. The same change loads the pair with M1's current in the driver's noise run, which lowered the
+       driver's term (see the design failures). The CI run of commit 3b393a7, without the input stages, had read
+       6.59, 4.87, 7.31 and 6.20 dB.
    * - R1-3
      - serious
      - At ss_cold the chain lost conversion below 0.35 V of LO a side (-17.9 dB at 0.3 V), and with the drawn cells

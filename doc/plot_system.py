@@ -43,7 +43,7 @@ def main(source, target):
     bottom.set_ylim(-34, 36)
     bottom.grid(alpha=0.3)
     bottom.legend(loc="lower right", fontsize=8)
-    top.set_title("System run, tt mismatch sample 4, schematic: calibration, then 1 mV RF at 2.45 GHz", fontsize=9)
+    top.set_title("System run, tt mismatch sample 4, drawn core extracted: calibration, then 1 mV RF at 2.45 GHz", fontsize=9)
     fig.tight_layout()
     fig.savefig(target)
 

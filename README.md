@@ -20,49 +20,87 @@ preamplified latch comparator, cancels the offset while the LO runs and the RF i
 
 ## Results
 
-The figures below come from the `signoff run signoff/puck_fold.toml` of the clean-clone CI run of commit 3b393a7
-(the commit that sums the extracted fingers' currents with one sign), read from its bench logs, at the four corners of
-the specification (tt; ss_cold: ss, 1.62 V, -40 C, high res and cap; ss_hot: ss, 1.62 V, 85 C, low; ff_cold: ff,
-1.98 V, -40 C, high). pf_transconductor, pf_switch_pair and pf_lo_driver are simulated from their extracted layouts
-(capacitance only), the other cells from their schematics with wire estimates. The verdict of that run is what CI
-printed for it. Every NF figure is an estimate from .noise folded through p(t).
+The figures below come from the `signoff run signoff/puck_fold.toml` of the clean-clone CI run of commit a6f0df9,
+read from its bench logs, at the four corners of the specification (tt; ss_cold: ss, 1.62 V, -40 C, high res and cap;
+ss_hot: ss, 1.62 V, 85 C, low; ff_cold: ff, 1.98 V, -40 C, high). That run ended SIGNOFF PASS on every configuration
+and took 28.6 minutes on 8 cores. pf_transconductor, pf_switch_pair and pf_lo_driver are simulated from their
+extracted layouts (capacitance only), the other cells from their schematics, with the top's wire estimates between
+cells. Every NF figure is an estimate from .noise folded through p(t).
 
 | row | limit | tt | worst | worst at | source |
 |---|---|---|---|---|---|
 | conversion gain | >= 8 dB | 22.94 dB | 20.89 dB | ss_hot | extracted core |
 | IF roll-off, 100 MHz less 50 MHz | within +-3 dB | -0.81 dB | -1.06 dB | ss_cold | extracted core |
 | S11 at 2.45 GHz, LO running | <= -8 dB | -33.7 dB | -18.3 dB | ff_cold | extracted core |
-| SSB NF (estimate) | <= 17 dB | 6.59 dB | 7.31 dB | ss_hot | extracted core |
-| IF offset after calibration, 8 mismatch samples a corner | <= 10 mV | | 3.08 mV | ss_cold sample 6 | extracted core |
-| IF offset at code 0, reported | none | | 13.5 mV | ss_cold sample 7 | extracted core |
+| SSB NF (estimate) | <= 17 dB (12 dB at tt, stretch) | 8.60 dB | 10.10 dB | ss_hot | extracted core, through the model |
+| IF offset after calibration, 8 mismatch samples a corner | <= 10 mV | 2.78 mV | 3.08 mV | ss_cold sample 6 | extracted core |
+| IF offset at code 0, reported | none | 6.64 mV | 13.5 mV | ss_cold sample 7 | extracted core |
 | power, DAC at full scale, IREF included | <= 16 mW | 10.56 mW | | | extracted core |
 | model CVG less transistor CVG | within +-1 dB | -0.19 dB | -0.48 dB | ss_hot | model and extracted core |
-| whole circuit calibrates, then converts | >= 8 dB | | 20.85 dB | ss_hot sample 7 | extracted core |
+| whole circuit calibrates, then converts | >= 8 dB | 22.91 dB | 20.85 dB | ss_hot sample 7 | extracted core |
+| late LO, calibration at ss_cold, 4 samples | <= 10 mV | | 1.17 mV | ss_cold sample 4 | extracted core |
 | LO start-up after the supply ramp | <= 100 ns | 3.6 ns | 5.2 ns | ss_cold | extracted core |
 | phase margin of the LO input's self-bias loop | >= 60 deg | 93.9 deg | 87.0 deg | ss_cold | extracted core |
 | CVG at 0.4 V of LO less CVG at 0.2 V | within +-1 dB | -0.01 dB | -0.03 dB | ff_cold | extracted core |
+| model samples within 10 mV after calibration | >= 0.999 | 1.0000 | 1.0000 | every corner | model |
 
-The model's error at the other corners is -0.35 dB (ss_cold) and +0.11 dB (ff_cold). The rows of the logic (RTL
-bench, reset test, slack and routing of pf_cal) are unchanged by the drawn core and are judged in the same run.
+The rows of the logic (RTL bench, reset test, slack and routing of pf_cal) are met in the same run: no failure and no
+unknown output, setup slack 4.65 ns, hold slack 0.081 ns and no routing violation.
 
-Monitors of the same run, now printed by the noise bench from its commutation run with the IF load on the drains:
-the least sum of the two switches' channel currents over an LO period is 0.76 of M1's current at tt and 0.74 at
-ss_cold (budget 0.5), and the least margin of M1's drain above its saturation voltage is 0.62 V at tt and 0.45 V at
-ss_cold (budget 0.1 V). The figures of earlier runs in the paragraphs below are of the schematic.
+### The model
 
-CPU time of one run at one thread, timed once at tt while the benches were built (rounded): conversion about 30 s,
-power 18 s, noise 20 s, model 40 s, system 150 s, lo_start 6 s, lo_loop 2 s, cal_logic 1 s, and cal_flow 90 s on 4
-cores. The whole
-`signoff run` took 21 minutes on 8 cores, of which the 37 runs of the system benches are most.
+The model in `model/` holds the mixer's equations, and its parameters come from block runs of the same netlists at
+the same corner. Its conversion gain is |c1| |Gm_port| |Z_IF| A_f (error against the transistors -0.19, -0.35,
+-0.48 and +0.11 dB at tt, ss_cold, ss_hot and ff_cold). The other model benches of the same run print:
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| raw offset sigma, 10,000 model samples (mV) | 4.60 | 8.71 | 5.60 | 4.46 |
+| raw offset spread of the 8 transistor samples, standard deviation (mV) | 3.66 | 7.45 | 4.72 | 2.77 |
+| offset after calibration, worst of 10,000 model samples (mV) | 4.11 | 4.32 | 4.55 | 4.30 |
+| offset after calibration, 99.9th percentile (mV) | 3.48 | 3.55 | 3.52 | 3.11 |
+| share within 10 mV / within 5 mV | 1.0000 / 1.0000 | 1.0000 / 1.0000 | 1.0000 / 1.0000 | 1.0000 / 1.0000 |
+| DAC LSB at the pins (mV) | 1.63 | 1.76 | 1.48 | 1.51 |
+| comparator offset sigma, input-referred (mV) | 0.76 | 0.73 | 0.82 | 0.72 |
+| IIP3 (dBm) | -9.15 | -9.70 | -9.72 | -10.63 |
+| input 1 dB compression (dBm) | -19.05 | -19.75 | -19.55 | -20.52 |
+| NF estimate share of the LO input stages | 0.41 | 0.30 | 0.51 | 0.29 |
+
+The largest term of the raw offset is the duty mismatch of the LO chain at the switch gates (3.7 to 8.1 mV sigma),
+then the switches' threshold mismatch (2.3 to 3.2 mV). The transistor spread is the standard deviation of 8 signed
+samples, so it is known to about 25%. The RTL bench (`tests/rtl/pf_cal_tb.sv`) takes its DAC steps, range and
+comparator offset from the model's parameters at ss_cold (`tests/rtl/pf_cal_model.svh`, generated by
+`model/rtl_include.py`) and runs 2,000 seeded searches across the range and beyond it.
+
+The model's linearity was checked once on transistors at tt by `make linearity` (commit 2faa87e, recorded in
+`linearity/results.md`): two-tone IIP3 -10.45 dBm against the model's -9.15 dBm (1.31 dB apart, missed against
+the 1 dB the project holds the model to), input 1 dB compression -18.88 against -19.05 dBm (met), and 1.53 dB of
+gain lost under a -20 dBm blocker 20 MHz away against the model's 1.67 dB (met). The cause of the IIP3 gap was not
+found.
+
+Monitors of the CI run, printed by the noise bench from its commutation run with the IF load on the drains: the least
+sum of the two switches' channel currents over an LO period is 0.76 of M1's current at tt and 0.74 at ss_cold (budget
+0.5), and the least margin of M1's drain above its saturation voltage is 0.62 V at tt and 0.43 V at ss_hot (budget
+0.1 V).
+
+### Runs outside CI
 
 The crossings of the specification's ranges outside the four corners (ss and ff hot at low supply with high res, ss
-cold at low supply with low res, ff cold at high supply with low res, sf and fs) are run by `make crossings`, outside
-CI, which records its results in `crossings/results.md`. Its run at commit f9adc43 (extracted core, no mismatch) met
-every row in all 42 runs. Its lowest conversion gain was 22.11 dB (ss cold, low res), its worst S11 -25.2 dB (ff hot,
-high res), its highest NF estimate 7.66 dB (ff hot, high res), its least IF pin with full-scale trim 0.542 V (ss hot,
-high res, budget 0.35 V) and its least phase margin 85.5 deg (ss cold, low res).
+cold at low supply with low res, ff cold at high supply with low res, sf and fs) are run by `make crossings`, which
+records its results in `crossings/results.md`. Its run at commit f9adc43 (extracted core, no mismatch) met every row
+in all 42 runs. Its lowest conversion gain was 22.11 dB (ss cold, low res), its worst S11 -25.2 dB (ff hot, high
+res), its least IF pin with full-scale trim 0.542 V (ss hot, high res, budget 0.35 V) and its least phase margin
+85.5 deg (ss cold, low res). Its NF estimates (highest 7.66 dB, ff hot, high res) predate the LO input stages' jitter
+term, which raised the estimate by 1.4 to 2.8 dB at the four corners between the CI runs of commits 3b393a7 and
+a6f0df9.
 
-A short datasheet with the pins, the main figures and a plot of calibration at power-up is in `doc/datasheet.rst`.
+`make operating` (commit 5d73b9e, `operating/results.md`, extracted core) converts at both band edges with the LO
+50 MHz above the RF: CVG within -0.21 to +0.29 dB of the 2.45 GHz figure at every corner, and S11 at most -13.1 dB
+(2.400 GHz at ss_hot). With the LO at 0.8 V a side the gain moves by at most 0.05 dB, and IREF 10% low or high moves
+it by -0.29 and +0.25 dB at tt.
+
+The datasheet, `doc/datasheet.rst`, is the IP's reference manual: pins, operating conditions, electrical
+characteristics over the corners, the calibration sequence and the plots.
 
 ## Running it
 
