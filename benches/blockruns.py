@@ -466,6 +466,20 @@ print m1_current
     return value(run("m1_current", body), "m1_current")
 
 
+def port_transconductance(lo):
+    """Gm_port at the RF: M1's drain current per volt of available RF, from an AC run with one switch on."""
+    body = front_end(lo) + f"""
+Vlo_p lo_p 0 {{vdd}}
+Vlo_n lo_n 0 0
+.control
+ac lin 1 {F_RF} {F_RF}
+let gm_port = 2 * mag(i(Vsense_p))
+print gm_port
+.endc
+"""
+    return value(run("gm_port", body), "gm_port")
+
+
 def load_noise(current):
     """Transimpedance from the pair's differential current to the pins, the load's own output noise at the pins,
     and the transimpedance to the IF nodes."""

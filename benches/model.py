@@ -5,8 +5,8 @@ import pathlib
 import re
 import sys
 
-from benches.blockruns import (BenchError, F_LO, ROOT, check_environment, commutation, converted_current, fold,
-                               load_noise, run, settings, signals, transconductor_noise)
+from benches.blockruns import (BenchError, ROOT, check_environment, converted_current, load_noise, m1_current,
+                               port_transconductance, run, settings, signals)
 from benches.post import conversion
 from model import mixer
 
@@ -28,22 +28,18 @@ def main():
     try:
         check_environment()
         lo = settings()
-        current, _, _, gm_port = transconductor_noise(lo)
-        grid, p, _, _, _ = commutation(lo, current)
-        times, values = fold.whole_periods(grid, p, 1 / F_LO)
-        _, c1_step = fold.fold_factor(times, values, 1 / F_LO)
+        current = m1_current(lo)
+        gm_port = port_transconductance(lo)
         c1, gm_tone, _ = converted_current(lo)
         z_pins, _, z_internal = load_noise(current)
         model_db = mixer.conversion_gain_db(c1, gm_port, z_internal, z_pins / z_internal)
 
         run("transistors", transistor_deck())
         transistor_db = conversion.figures(pathlib.Path(os.environ["SIGNOFF_DIR"]))["cvg_db"]
-    except (BenchError, signals.MeasureError, fold.WaveformError, ValueError, KeyError, OSError) as error:
+    except (BenchError, signals.MeasureError, ValueError, KeyError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     print(f"c1 = {c1:.5f}")
-    print(f"c1_step = {c1_step:.5f}")
-    print(f"tone_to_step_db = {signals.db20(c1 / c1_step):.4f}")
     print(f"gm_port_s = {gm_port:.5f}")
     print(f"gm_port_tone_s = {gm_tone:.5f}")
     print(f"z_if_ohm = {z_internal:.3f}")

@@ -159,8 +159,8 @@ The landed schematic design was driven with inputs outside the benches' nominal 
        drains. With the drains held at a fixed voltage the image current was 3.6% of the RF current at ff_cold, and
        with the IF load 10.7%, as in the whole circuit, so the load stays in that run. The NF estimate's signal term
        uses the same c1 (``c1_tone``). The circuit was not changed for this case.
-     - Row ``model_agreement`` at every corner (bench ``model``, which also prints ``tone_to_step_db``, the tone c1
-       over the step c1). Schematic runs of the change read -0.31, -0.53, -0.58 and -0.01 dB at tt, ss_cold, ss_hot
+     - Row ``model_agreement`` at every corner (bench ``model``; bench ``noise`` prints the step's c1 as ``c1``
+       beside the tone's as ``c1_tone``). Schematic runs of the change read -0.31, -0.53, -0.58 and -0.01 dB at tt, ss_cold, ss_hot
        and ff_cold. The rest of the error is Gm_port from the AC run with one switch held on, which reads 0.1 to
        0.7 dB under M1's RF current with the LO running (``gm_port_tone_s``).
    * - R1-2
