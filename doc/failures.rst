@@ -195,3 +195,11 @@ LO duty term read high
    that equivalence, because a DC gate shift also moves the current split over the whole overlap while a timing
    error does not. The duty's sensitivity now comes from a transient in which the ifp driver's trip point is shifted
    (8.9 mV per percent at ss_cold), and those four transients agree with it within the pair's own spread.
+
+Intermodulation from the single-tone cubic
+   With the cubic fitted on one tone from 1 to 30 mV available, the model read IIP3 -9.15 dBm at tt against -10.45
+   dBm from the whole mixer's two-tone run (extracted core), 1.3 dB apart, while its compression point and blocker
+   loss lay within 0.2 dB of the transistors. A two-tone block run of the same front end, pair and LO chain read
+   -10.28 dBm, so the gap lies between one-tone and two-tone drive of the same circuit, not in the rest of the mixer.
+   Its mechanism was not isolated. The model now takes its intermodulation from that two-tone block run at each
+   corner and keeps the single-tone cubic for the compression and the blocker.

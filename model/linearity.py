@@ -23,7 +23,17 @@ available amplitude B keeps the share
     D(B) = (1 + (3/2) (g3 / g1) B^2) (1 - 2 (1 - k) (k U_B / V_lim)^2),    U_B = CVG B L_gm(B),
 
 of its gain, from the cross terms of both cubics. The model has no frequency in it, so the blocker's offset from
-the wanted tone does not enter. Available power is A^2 / (2 R_s) with R_s = 50 ohm, in dBm against 1 mW.
+the wanted tone does not enter.
+
+The third-order intermodulation is taken on its own. Two tones of available amplitude A each give an IM3 product of
+(3/4) |g3_im| A^3 beside a fundamental of g1 A, so
+
+    A_IIP3 = A sqrt(I_fund / I_IM3) = sqrt(4/3 |g1 / g3_im|),
+
+with the currents from a two-tone block run, on the side whose intercept is lower. The single-tone cubic read IIP3
+1.3 dB above the whole mixer's two-tone run at tt, while the two-tone block run of the same front end reads within
+0.2 dB of it, so the IIP3 comes from the latter and the single-tone g3 sets only the compression and the blocker.
+Available power is A^2 / (2 R_s) with R_s = 50 ohm, in dBm against 1 mW.
 """
 import math
 
@@ -105,6 +115,25 @@ def iip3_amplitude(g1, g3):
 
 def iip3_dbm(g1, g3):
     return dbm(iip3_amplitude(g1, g3))
+
+
+def two_tone_iip3_amplitude(level, sides):
+    """A sqrt(I_fund / I_IM3) at a tone amplitude A, on the lower of the sides given as (I_fund, I_IM3) pairs."""
+    level = _number("tone amplitude", level, positive=True)
+    if not sides:
+        raise LinearityError("no side of the two-tone run is given")
+    intercepts = []
+    for fundamental, product in sides:
+        fundamental = _number("fundamental", fundamental, positive=True)
+        product = _number("third-order product", product, positive=True)
+        intercepts.append(level * math.sqrt(fundamental / product))
+    return min(intercepts)
+
+
+def im3_g3(g1, intercept):
+    """|g3_im| = 4/3 g1 / A_IIP3^2, the cubic that gives the two-tone intercept."""
+    g1, intercept = _number("g1", g1, positive=True), _number("intercept", intercept, positive=True)
+    return 4 / 3 * g1 / intercept ** 2
 
 
 def gm_loss(g1, g3, level):

@@ -167,3 +167,23 @@ def test_intercept_of_a_linear_transfer_raises():
 def test_garbled_sweeps_raise(levels, outputs):
     with pytest.raises(linearity.LinearityError):
         linearity.swing_limit(levels, outputs)
+
+
+def test_two_tone_intercept_of_a_pure_cubic():
+    g1, g3, level = 0.12, -14.0, 5e-3
+    sides = [(g1 * level, 0.75 * abs(g3) * level ** 3)]
+    intercept = linearity.two_tone_iip3_amplitude(level, sides)
+    assert intercept == pytest.approx(math.sqrt(4 / 3 * abs(g1 / g3)))
+    assert linearity.im3_g3(g1, intercept) == pytest.approx(abs(g3))
+
+
+def test_two_tone_intercept_takes_the_lower_side():
+    level = 5e-3
+    low = linearity.two_tone_iip3_amplitude(level, [(1.0, 1e-2), (1.0, 4e-2)])
+    assert low == pytest.approx(level * math.sqrt(1 / 4e-2))
+
+
+@pytest.mark.parametrize("sides", [[], [(1.0, 0.0)], [(float("nan"), 1.0)], [("x", 1.0)]])
+def test_two_tone_intercept_refuses_bad_sides(sides):
+    with pytest.raises(linearity.LinearityError):
+        linearity.two_tone_iip3_amplitude(5e-3, sides)
