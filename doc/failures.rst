@@ -203,3 +203,8 @@ Intermodulation from the single-tone cubic
    -10.28 dBm, so the gap lies between one-tone and two-tone drive of the same circuit, not in the rest of the mixer.
    Its mechanism was not isolated. The model now takes its intermodulation from that two-tone block run at each
    corner and keeps the single-tone cubic for the compression and the blocker.
+
+Large-signal decks without the body's frequencies
+   The conversion body took its RF and LO frequencies and IREF as parameters after the large-signal decks of
+   ``make linearity`` were written against it, and those decks did not set them, so ngspice stopped on each of them.
+   ``make linearity`` failed on it, as it must. The decks now set the same parameters as the conversion deck.

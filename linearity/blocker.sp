@@ -2,6 +2,7 @@ gain of a 1 mV wanted tone at 2.45 GHz, alone and under a -20 dBm blocker at 2.4
 
 .param rfamp=0
 .param loamp=0.4
+.param frf=2.45g frf2=2.40g flo=2.5g iref_bias=100u
 .param blocker=0
 .param offset=-20meg
 .include benches/conversion_body.sp

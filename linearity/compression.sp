@@ -2,6 +2,7 @@ input 1 dB compression by a sweep of one 2.45 GHz tone
 
 .param rfamp=0
 .param loamp=0.4
+.param frf=2.45g frf2=2.40g flo=2.5g iref_bias=100u
 .param level=1m
 .include benches/conversion_body.sp
 

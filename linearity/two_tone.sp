@@ -2,6 +2,7 @@ two-tone intermodulation at 2.45 and 2.425 GHz, two levels
 
 .param rfamp=0
 .param loamp=0.4
+.param frf=2.45g frf2=2.40g flo=2.5g iref_bias=100u
 .param level=5m
 .include benches/conversion_body.sp
 
