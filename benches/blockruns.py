@@ -628,14 +628,18 @@ print v(lo_p) v(lo_n) {levels}
 
 
 def passes(values, level, periods):
-    """Sample indices just before a waveform's rising and falling passes through a level. Each period must pass it
-    once each way, so that a ringing edge is never averaged in."""
+    """Sample indices just before a waveform's rising and falling passes through a level, over a window of whole
+    periods. Passes of one direction must come one period apart, so that a ringing edge is never averaged in. A pass
+    that falls on the window's end can be lost, so one fewer than the periods is taken too."""
     above = values > level
     edges = np.nonzero(above[1:] != above[:-1])[0]
     rising, falling = edges[above[edges + 1]], edges[~above[edges + 1]]
-    if len(rising) != periods or len(falling) != periods:
-        raise BenchError(f"{len(rising)} rising and {len(falling)} falling passes through {level:.4f} V in "
-                         f"{periods} periods")
+    period = len(values) / periods
+    for found in (rising, falling):
+        spacing = np.diff(found)
+        if not periods - 1 <= len(found) <= periods or np.any(np.abs(spacing - period) > 0.1 * period):
+            raise BenchError(f"{len(rising)} rising and {len(falling)} falling passes through {level:.4f} V in "
+                             f"{periods} periods, not one each way a period")
     return rising, falling
 
 

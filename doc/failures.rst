@@ -208,3 +208,9 @@ Large-signal decks without the body's frequencies
    The conversion body took its RF and LO frequencies and IREF as parameters after the large-signal decks of
    ``make linearity`` were written against it, and those decks did not set them, so ngspice stopped on each of them.
    ``make linearity`` failed on it, as it must. The decks now set the same parameters as the conversion deck.
+
+Edge lost at the window's end
+   The noise bench's slope run refused the first stage at ss, -40 C, 1.62 V with low res and cap (a crossing run):
+   one rising pass fell on the start of its four-period window, so it counted 3 rising and 4 falling passes. The
+   check now takes one pass fewer than the periods and refuses passes of one direction that are not one period
+   apart, which still refuses a ringing edge. The run then read an NF estimate of 6.56 dB there.

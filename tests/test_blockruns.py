@@ -28,6 +28,14 @@ def test_passes_tell_a_skewed_edge_from_the_other():
     assert blockruns.mean_slope(times, values, falling) == pytest.approx(-2.5e9 / 0.1, rel=1e-3)
 
 
+def test_passes_take_a_pass_lost_at_the_window_end():
+    times = np.arange(4000) * 1.6e-9 / 4000
+    # the first rising pass lies before the first sample
+    values = 0.4 * np.sin(2 * math.pi * 2.5e9 * times + 1e-4) + 0.9
+    rising, falling = blockruns.passes(values, 0.9, 4)
+    assert (len(rising), len(falling)) == (3, 4)
+
+
 @pytest.mark.parametrize("level", [0.99, 2.0])
 def test_passes_refuse_ringing_or_no_edge(level):
     times = np.arange(4000) * 1.6e-9 / 4000
