@@ -133,8 +133,8 @@ Operating conditions
 --------------------
 
 Each condition below was run on the whole mixer with the drawn core extracted. The runs are named beside each
-figure: the clean-clone CI run of commit a6f0df9 (``signoff run``, four corners), ``make operating`` of commit
-5d73b9e (``operating/results.md``) and ``make linearity`` of commit 2faa87e (``linearity/results.md``, tt only).
+figure: the clean-clone CI run of commit 1ee0dc2 (``signoff run``, four corners), ``make operating`` of commit
+5d73b9e (``operating/results.md``) and ``make linearity`` of commit 215692d (``linearity/results.md``, tt only).
 
 .. list-table::
    :header-rows: 1
@@ -179,7 +179,7 @@ Electrical characteristics
 
 Over the four corners of the specification: tt; ss_cold (ss, 1.62 V, -40 C, high res and cap); ss_hot (ss, 1.62 V,
 85 C, low res and cap); ff_cold (ff, 1.98 V, -40 C, high res and cap). Unless a row says otherwise, each figure comes
-from the clean-clone CI run of commit a6f0df9, with the RF tone at 1 mV available (-50 dBm), the LO at 0.4 V a side,
+from the clean-clone CI run of commit 1ee0dc2, with the RF tone at 1 mV available (-50 dBm), the LO at 0.4 V a side,
 the IF at 50 MHz and the DAC at code 0. CVG is the differential IF voltage at the pins over the available RF voltage;
 the figure referred to the source's EMF is 6.02 dB lower.
 
@@ -296,9 +296,9 @@ the figure referred to the source's EMF is 6.02 dB lower.
      - mV
      - 24 mismatch seeds a corner (``offset_model``)
    * - IIP3
-     - -10.63
-     - -9.15
-     - -9.15
+     - -11.53
+     - -10.28
+     - -10.28
      - dBm
      - model (``linearity``); -10.45 dBm on transistors at tt
    * - input 1 dB compression
@@ -308,8 +308,9 @@ the figure referred to the source's EMF is 6.02 dB lower.
      - dBm
      - model (``linearity``); -18.88 dBm on transistors at tt
 
-The transistor figures at tt of the last two rows come from ``make linearity`` of commit 2faa87e. The model's IIP3 is
-1.31 dB above the two-tone run, a gap whose cause was not found. The offset samples of the system bench give a
+The transistor figures at tt of the last two rows come from ``make linearity`` of commit 215692d. The model's IIP3
+comes from a two-tone block run of the front end, the pair and the LO chain at 5 mV a tone (-36 dBm), its
+compression from a single-tone cubic fitted from 1 to 30 mV. That cubic alone reads IIP3 0.9 to 1.4 dB higher. The offset samples of the system bench give a
 standard deviation of the signed raw offset of 3.66, 7.45, 4.72 and 2.77 mV at tt, ss_cold, ss_hot and ff_cold,
 beside the model's 4.60, 8.71, 5.60 and 4.46 mV. With 8 samples a corner that spread is known to about 25%.
 
@@ -322,7 +323,7 @@ Conversion gain against IF frequency
 The curves are the model's CVG, |c1| |Gm_port(f_LO - f_IF)| |Z(f_IF)|, with Gm_port and the load's transimpedance to
 the pins from AC runs of the extracted front end and the load at each corner (bench ``response``) and c1 from the
 RF-tone run at 50 MHz. The points are the transistor figures at 50 and 100 MHz (bench ``conversion``). Both come from
-the CI run of commit a6f0df9. From 10 to 150 MHz the model falls by 2.1 (ss_hot) to 3.2 dB (ss_cold).
+the CI run of commit 1ee0dc2. From 10 to 150 MHz the model falls by 2.1 (ss_hot) to 3.2 dB (ss_cold).
 
 Input match against RF frequency
 --------------------------------

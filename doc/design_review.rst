@@ -175,7 +175,7 @@ The landed schematic design was driven with inputs outside the benches' nominal 
        That is folded like the driver's term, gm_switch^2 times the both-on share, with gate noise taken as white at
        its f_LO density over the both-on window's harmonics. The sum is composed in ``model/noise.py``.
      - Bench ``noise`` at every corner (rows ``noise_figure`` and ``noise_figure_stretch``), which prints
-       ``share_lo_input`` and each stage's share and jitter density. In the clean-clone CI run of commit a6f0df9
+       ``share_lo_input`` and each stage's share and jitter density. In the clean-clone CI run of commit 1ee0dc2
        (drawn core extracted, other cells as schematics) the NF estimates are 8.60, 6.39, 10.10 and 7.61 dB at tt,
        ss_cold, ss_hot and ff_cold, of which the input stages take 0.41, 0.30, 0.51 and 0.29, most of it the first
        stage. The same change loads the pair with M1's current in the driver's noise run, which lowered the
