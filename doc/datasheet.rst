@@ -145,7 +145,7 @@ figure: the clean-clone CI run of commit 1ee0dc2 (``signoff run``, four corners)
      - what was run
    * - supply, temperature
      - 1.62 to 1.98 V, -40 to 85 C
-     - the four corners of every row, and the crossings of the ranges (``make crossings``, commit f9adc43)
+     - the four corners of every row, and the crossings of the ranges (``make crossings``, commit 1ee0dc2)
    * - IREF
      - 100 uA
      - CVG moves by -0.29 dB at 90 uA and +0.25 dB at 110 uA (tt, ``make operating``)

@@ -84,7 +84,7 @@ as a make target is recorded outside CI.
      - Trip points and final skew chosen together so that the switches keep overlapping at every corner, judged on
        the waveform, with the LO path run at sf and fs outside CI.
      - Monitor ``least_switch_share`` of bench ``noise``, and the sf and fs runs of ``make crossings`` (extracted
-       core, commit f9adc43, recorded in ``crossings/results.md``): least switch share 0.75 at sf and 0.78 at fs,
+       core, commit 1ee0dc2, recorded in ``crossings/results.md``): least switch share 0.75 at sf and 0.78 at fs,
        every row met at both. The schematic run of commit 1582f99 had read 0.63 and 0.65.
    * - DR-10
      - moderate
@@ -94,7 +94,7 @@ as a make target is recorded outside CI.
        at 0.35 V or more.
      - ``benches/blocks/dac.sp`` (drop at full scale) and the power bench, which prints ``if_node_least_v`` and
        ``if_pin_least_v`` with full-scale trim. In the ss, 85 C, 1.62 V, high res and cap run of ``make crossings``
-       (extracted core, commit f9adc43, recorded in ``crossings/results.md``) the least IF pin was 0.542 V against
+       (extracted core, commit 1ee0dc2, recorded in ``crossings/results.md``) the least IF pin was 0.542 V against
        the 0.35 V budget, and the least IF node 1.234 V.
    * - DR-11
      - moderate

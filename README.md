@@ -89,12 +89,11 @@ sum of the two switches' channel currents over an LO period is 0.76 of M1's curr
 
 The crossings of the specification's ranges outside the four corners (ss and ff hot at low supply with high res, ss
 cold at low supply with low res, ff cold at high supply with low res, sf and fs) are run by `make crossings`, which
-records its results in `crossings/results.md`. Its run at commit f9adc43 (extracted core, no mismatch) met every row
+records its results in `crossings/results.md`. Its run at commit 1ee0dc2 (extracted core, no mismatch) met every row
 in all 42 runs. Its lowest conversion gain was 22.11 dB (ss cold, low res), its worst S11 -25.2 dB (ff hot, high
-res), its least IF pin with full-scale trim 0.542 V (ss hot, high res, budget 0.35 V) and its least phase margin
-85.5 deg (ss cold, low res). Its NF estimates (highest 7.66 dB, ff hot, high res) predate the LO input stages' jitter
-term, which raised the estimate by 1.4 to 2.8 dB at the four corners between the CI runs of commits 3b393a7 and
-1ee0dc2.
+res), its highest NF estimate 9.93 dB (ss hot, high res, with the LO input stages' jitter term), its least IF pin
+with full-scale trim 0.542 V (ss hot, high res, budget 0.35 V) and its least phase margin 85.5 deg (ss cold, low
+res).
 
 `make operating` (commit 5d73b9e, `operating/results.md`, extracted core) converts at both band edges with the LO
 50 MHz above the RF: CVG within -0.21 to +0.29 dB of the 2.45 GHz figure at every corner, and S11 at most -13.1 dB
