@@ -50,11 +50,11 @@ clean:
 
 # each block's shortest bench at the crossings of the ranges, outside CI; writes crossings/results.md
 crossings: rtl layout
-	$(PYTHON) crossings/run.py
+	$(PYTHON) -m crossings.run
 
 # band edges, lo level and IREF on transistors, outside CI; writes operating/results.md
 operating: rtl layout
-	$(PYTHON) operating/run.py
+	$(PYTHON) -m operating.run
 
 # the datasheet's curves from the spec folder of a sign-off run (matplotlib, outside CI)
 RUN ?= build/signoff/puck_fold/spec
@@ -63,4 +63,4 @@ plots:
 
 # two-tone IIP3, compression and blocking on the whole mixer at tt beside the model, outside CI; writes linearity/results.md
 linearity: layout
-	$(PYTHON) linearity/run.py $(LINEARITY_OUT)
+	$(PYTHON) -m linearity.run $(LINEARITY_OUT)

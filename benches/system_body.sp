@@ -62,7 +62,7 @@ Rif ifp ifn 10k
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(rf_emf) v(ifp) v(ifn) v(strobe) v(done) v(trim_sign) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd)
+save v(rf_emf) v(lop_emf) v(ifp) v(ifn) v(strobe) v(done) v(trim_sign) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd)
 run
-wrdata system.txt v(rf_emf) v(ifp) v(ifn) v(strobe) v(done) v(trim_sign) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd)
+wrdata system.txt v(rf_emf) v(lop_emf) v(ifp) v(ifn) v(strobe) v(done) v(trim_sign) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd)
 .endc

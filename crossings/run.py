@@ -2,8 +2,9 @@
 """Runs each block's shortest bench once at the crossings of the specification's ranges, and records the results."""
 import datetime
 import pathlib
-import subprocess
 import sys
+
+from measure import sweeps
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = "crossings/puck_fold_crossings.toml"
@@ -16,11 +17,20 @@ CORNERS = {
     "fs": "fs, 27 C, 1.8 V",
 }
 BENCHES = ["conversion", "lo_level", "lo_start", "lo_loop", "power", "noise", "system"]
+PARALLEL = 4
 
 
 def main():
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "spice", "benches"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    try:
+        sweeps.check_setup(ROOT, CONFIG)
+        commit, dirty = sweeps.revision(ROOT, ["spice", "benches", "layout"])
+        return record(commit, dirty)
+    except sweeps.SweepError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
+
+
+def record(commit, dirty):
     lines = [
         "# Crossing runs",
         "",
@@ -32,20 +42,20 @@ def main():
         "| corner | bench | printed figures and row verdicts |",
         "|---|---|---|",
     ]
-    failed = 0
-    for corner, words in CORNERS.items():
-        for bench in BENCHES:
-            done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"],
-                                  cwd=ROOT, capture_output=True, text=True)
-            text = [line.strip() for line in (done.stdout + done.stderr).splitlines()
-                    if line.startswith(f"{bench} {corner}") or line.startswith("row ")]
-            verdict = "<br>".join(text) or f"no output (exit {done.returncode})"
-            failed += done.returncode != 0 or any(" missed " in line or "not measured" in line for line in text)
-            lines.append(f"| {corner} ({words}) | {bench} | {verdict.replace('|', '/')} |")
-            print(f"{corner} {bench} done", flush=True)
+    commands = {(corner, bench): ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out",
+                                  str(ROOT / "build" / "crossings" / f"{bench}_{corner}")]
+                for corner in CORNERS for bench in BENCHES}
+    failed = measured = 0
+    for (corner, bench), (code, output) in sweeps.run_all(commands, ROOT, PARALLEL).items():
+        text = [line.strip() for line in output.splitlines()
+                if line.startswith(f"{bench} {corner}") or line.startswith("row ")]
+        verdict = "<br>".join(text) or f"no output (exit {code})"
+        measured += any(line.startswith(f"{bench} {corner}:") and "=" in line for line in text)
+        failed += code != 0 or any(" missed " in line or "not measured" in line for line in text)
+        lines.append(f"| {corner} ({CORNERS[corner]}) | {bench} | {verdict.replace('|', '/')} |")
     lines += ["", f"{failed} of {len(CORNERS) * len(BENCHES)} runs missed a row or failed to run."]
-    (ROOT / "crossings" / "results.md").write_text("\n".join(lines) + "\n")
-    return 0
+    sweeps.write_record(ROOT / "crossings" / "results.md", lines, measured)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -32,6 +32,8 @@ class OffsetError(ValueError):
 def _number(table, key, where, minimum=None, positive=False):
     if not isinstance(table, dict) or key not in table:
         raise OffsetError(f"{where}: {key} is missing")
+    if isinstance(table[key], (str, bool)):
+        raise OffsetError(f"{where}: {key} is not a number ({table[key]!r})")
     try:
         number = float(table[key])
     except (TypeError, ValueError):

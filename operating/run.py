@@ -3,8 +3,9 @@
 import datetime
 import pathlib
 import re
-import subprocess
 import sys
+
+from measure import sweeps
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = "operating/puck_fold_operating.toml"
@@ -31,25 +32,21 @@ def figures(text, bench, corner):
 
 
 def main():
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "spice", "benches", "operating", "layout"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    results = {}
-    waiting = list(RUNS)
-    running = []
-    while waiting or running:
-        while waiting and len(running) < PARALLEL:
-            bench, corner = waiting.pop(0)
-            out = ROOT / "build" / "operating" / f"{bench}_{corner}"
-            process = subprocess.Popen(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
-                                        "--out", str(out)], cwd=ROOT, stdout=subprocess.PIPE,
-                                       stderr=subprocess.STDOUT, text=True)
-            running.append((bench, corner, process))
-        bench, corner, process = running.pop(0)
-        text = process.communicate()[0]
-        results[bench, corner] = (process.returncode, figures(text, bench, corner))
-        print(f"{bench} {corner} done (exit {process.returncode})", flush=True)
+    try:
+        sweeps.check_setup(ROOT, CONFIG)
+        commit, dirty = sweeps.revision(ROOT, ["spice", "benches", "operating", "layout"])
+        commands = {(bench, corner): ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out",
+                                      str(ROOT / "build" / "operating" / f"{bench}_{corner}")]
+                    for bench, corner in RUNS}
+        results = {key: (code, figures(text, *key))
+                   for key, (code, text) in sweeps.run_all(commands, ROOT, PARALLEL).items()}
+        return record(commit, dirty, results)
+    except sweeps.SweepError as error:
+        print(f"operating: {error}", file=sys.stderr)
+        return 1
 
+
+def record(commit, dirty, results):
     lines = [
         "# Operating conditions",
         "",
@@ -74,7 +71,7 @@ def main():
         lines.append(f"| {bench} ({WORDS[bench]}) | {corner} | {float(found['cvg_db']):.2f} | "
                      f"{float(found['s11_db']):.1f} | {change} |")
     lines += ["", f"{failed} of {len(RUNS)} runs failed or printed no figure."]
-    (ROOT / "operating" / "results.md").write_text("\n".join(lines) + "\n")
+    sweeps.write_record(ROOT / "operating" / "results.md", lines, failed < len(RUNS))
     return 1 if failed else 0
 
 

@@ -145,3 +145,30 @@ def test_rtl_include_carries_the_corner_values():
     assert "localparam real LSB_POS_MV = 2.000000;" in lines
     assert "localparam real RANGE_NEG_MV = 62.000000;" in lines
     assert "localparam real COMPARATOR_SIGMA_MV = 0.000000;" in lines
+
+
+@pytest.mark.parametrize("change", [
+    lambda table: table["dac"].update(full_pos_mv=31.0),
+    lambda table: table["dac"].update(full_neg_mv=124.0),
+    lambda table: table["dac"].update(weights_pos_mv=["2.0", 4.0, 8.0, 16.0, 32.0]),
+    lambda table: table["dac"].update(full_pos_mv="62"),
+    lambda table: table.update(comparator_sigma_mv="0.5"),
+    lambda table: table["dac"].pop("full_neg_mv"),
+])
+def test_rtl_include_refuses_strings_and_a_contradicting_full_scale(change):
+    from model import rtl_include
+    broken = copy.deepcopy(parameters())
+    change(broken)
+    with pytest.raises(offset.OffsetError):
+        rtl_include.include(broken, "a broken run")
+
+
+def test_rtl_include_main_fails_in_one_line(tmp_path, capsys):
+    from model import rtl_include
+    broken = copy.deepcopy(parameters())
+    broken["dac"]["full_pos_mv"] = 10.0
+    path = tmp_path / "offset_params.json"
+    path.write_text(json.dumps(broken))
+    assert rtl_include.main([str(path)]) == 1
+    error = capsys.readouterr().err.strip()
+    assert error.startswith("rtl_include: dac: full_pos_mv") and "\n" not in error
