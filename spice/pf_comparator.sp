@@ -5,7 +5,7 @@ XR1 inp gate_p vss sky130_fd_pr__res_high_po_1p41 l=8.6   $ 2.25 kohm on the pai
 XR2 inn gate_n vss sky130_fd_pr__res_high_po_1p41 l=8.6
 
 * tail
-XM1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22   $ twice the bias diode, 100 uA
+XM1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=160 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22   $ twice the bias diode, 100 uA at tt and 95 uA at ss_cold, where the IF pins near 0.58 V leave it 0.36 V
 
 * input pair
 XM2 pre_p gate_p tail tail sky130_fd_pr__pfet_01v8_lvt l=1 w=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18   $ gm/ID near 15, L = 1 keeps Vsg low for the tail at 1.62 V, area sets the offset
