@@ -4,15 +4,15 @@ lo driver edges into the switch pair
 Vdd vdd 0 {vdd}
 
 * balanced lo behind 50 ohm
-Vlop lop_emf 0 pulse(0 {vdd} 0 60p 60p 140p 400p)
-Vlon lon_emf 0 pulse({vdd} 0 0 60p 60p 140p 400p)
+Vlop lop_emf 0 sin(0 0.4 2.5g)
+Vlon lon_emf 0 sin(0 -0.4 2.5g)
 Rlop lop_emf lop 50
 Rlon lon_emf lon 50
 
-* pre-drivers
-* inv_8 stands in for the last stage of pf_lo_input, which has nearly the same widths
-Xpre_p lop 0 0 vdd vdd in_p sky130_fd_sc_hd__inv_8
-Xpre_n lon 0 0 vdd vdd in_n sky130_fd_sc_hd__inv_8
+* the product's input stages, as schematics
+.include spice/pf_lo_input.sp
+Xlip lop gate_p gate_p in_p vdd 0 pf_lo_input
+Xlin lon gate_n gate_n in_n vdd 0 pf_lo_input
 
 * driver and its load
 Xdrv in_p in_n lo_p lo_n vdd 0 pf_lo_driver
@@ -21,22 +21,26 @@ Itail tail 0 2.5m
 Vifp ifp_int 0 {vdd - 0.4}
 Vifn ifn_int 0 {vdd - 0.4}
 
+* the top's wire estimates on the gates
+C_lo_p lo_p 0 10f
+C_lo_n lo_n 0 10f
+
 .control
 set num_threads=1
-save v(vdd) v(in_p) v(in_n) v(lo_p) v(lo_n)
-tran 0.5p 4.8n
+save v(vdd) v(lo_p) v(lo_n)
+tran 0.5p 13.2n
 meas tran vsupply avg v(vdd)
 let v10 = 0.1*vsupply
 let v90 = 0.9*vsupply
 
-* one settled period from 3.6 ns
-meas tran p_rise10 when v(lo_p)=$&v10 rise=1 td=3.6n
+* one period from 12 ns, once the input stages have biased themselves
+meas tran p_rise10 when v(lo_p)=$&v10 rise=1 td=12n
 meas tran p_rise90 when v(lo_p)=$&v90 rise=1 td=$&p_rise10
-meas tran p_fall90 when v(lo_p)=$&v90 fall=1 td=3.6n
+meas tran p_fall90 when v(lo_p)=$&v90 fall=1 td=12n
 meas tran p_fall10 when v(lo_p)=$&v10 fall=1 td=$&p_fall90
-meas tran n_rise10 when v(lo_n)=$&v10 rise=1 td=3.6n
+meas tran n_rise10 when v(lo_n)=$&v10 rise=1 td=12n
 meas tran n_rise90 when v(lo_n)=$&v90 rise=1 td=$&n_rise10
-meas tran n_fall90 when v(lo_n)=$&v90 fall=1 td=3.6n
+meas tran n_fall90 when v(lo_n)=$&v90 fall=1 td=12n
 meas tran n_fall10 when v(lo_n)=$&v10 fall=1 td=$&n_fall90
 let lo_p_rise_ps = (p_rise90 - p_rise10)*1e12
 let lo_p_fall_ps = (p_fall10 - p_fall90)*1e12
