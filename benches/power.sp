@@ -63,5 +63,10 @@ meas tran ifn_least min v(ifn) from=10n to=20n
 let if_node_least_v = min(ifp_int_least, ifn_int_least)
 let if_pin_least_v = min(ifp_least, ifn_least)
 print if_node_least_v if_pin_least_v
+* the side that the full-scale code leaves untrimmed sits at the pins' level at code 0
+meas tran ifp_mean avg v(ifp) from=10n to=20n
+meas tran ifn_mean avg v(ifn) from=10n to=20n
+let if_pin_untrimmed_v = max(ifp_mean, ifn_mean)
+print if_pin_untrimmed_v
 .endc
 .end
