@@ -33,6 +33,7 @@ build/rtl/pf_cal_tb: rtl/pf_cal.sv tests/rtl/pf_cal_tb.sv tests/rtl/pf_cal_model
 # the main job: power-up, calibration and conversion at typical
 system: rtl layout
 	signoff sim signoff/puck_fold.toml system --corner tt
+	@$(PYTHON) -m benches.views signoff/puck_fold.toml
 
 signoff: rtl layout
 	@for config in $(CONFIGS); do \
