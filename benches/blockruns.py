@@ -286,17 +286,21 @@ print m1_step
     return 0.01 * current / slope
 
 
-def commutation(lo, current):
-    """p(t) over whole LO periods from two transients whose M1 currents differ by 1%, with the crossing data.
+def commutation(lo, current, nodes=()):
+    """p(t) over whole LO periods from two transients whose M1 currents differ by 1%, with the crossing data and
+    the first transient's traces of the gates, of the pair's differential transconductance g and of the named nodes.
 
     M1's current is stepped through its gate bias, so that the step follows M1's own modulation by the LO, and p(t)
     is the change of the pair's differential channel current over the mean change of M1's channel current.
+    g = 2 gm_p gm_n / (gm_p + gm_n) is taken from the fingers' gm, each side's summed.
     """
     step = gate_step(lo, current)
     groups = core_fingers()
     vectors = [f"{prefix}[id]" for group in groups.values() for prefix in group]
+    gms = [f"{prefix}[gm]" for side in LO_SIDES for prefix in groups[side]]
     saturation = f"{groups['m1'][0]}[vdsat]"
     probes = " ".join(["v(lo_p) v(lo_n) v(tail) v(source)", saturation] + vectors)
+    extra = " ".join(gms + [f"v({node})" for node in nodes])
     body = front_end(lo, loaded=True) + lo_chain() + f"""
 .param extra=0
 Igate 0 rf_dc {{extra}}
@@ -304,9 +308,9 @@ Igate 0 rf_dc {{extra}}
 .control
 set wr_singlescale
 set wr_vecnames
-save {probes}
+save {probes} {extra}
 tran {STEP} {SETTLE + PERIODS / F_LO} 0 {STEP}
-wrdata pair_base.txt {probes}
+wrdata pair_base.txt {probes} {extra}
 alterparam extra={step}
 reset
 save {probes}
@@ -322,8 +326,8 @@ wrdata pair_step.txt {probes}
     def trace(table, name):
         return signals.window(table["time"], table[name], SETTLE, length, 2000)
 
-    def channel(table, group):
-        sums = [trace(table, f"{prefix}[id]")[1] for prefix in groups[group]]
+    def channel(table, group, quantity="id"):
+        sums = [trace(table, f"{prefix}[{quantity}]")[1] for prefix in groups[group]]
         return trace(table, "v(lo_p)")[0], np.sum(sums, axis=0)
 
     grid, base_p = channel(base, "p")
@@ -351,7 +355,21 @@ wrdata pair_step.txt {probes}
         "least_switch_share": float(np.min(both_sum) / np.mean(base_m1)),
         "m1_current_ma": float(np.mean(base_m1) * 1e3),
     }
-    return grid, p, crossing, both, monitors
+    # a finger that extraction left reversed may report its gm with the other sign
+    gm_p, gm_n = (np.sum([np.abs(trace(base, f"{prefix}[gm]")[1]) for prefix in groups[side]], axis=0)
+                  for side in LO_SIDES)
+    traces = {"time": grid, "lo_p": lo_p, "lo_n": lo_n, "g": differential_gm(gm_p, gm_n)}
+    traces.update({node: trace(base, f"v({node})")[1] for node in nodes})
+    return grid, p, crossing, both, monitors, traces
+
+
+def differential_gm(gm_p, gm_n):
+    """The pair's differential transconductance 2 gm_p gm_n / (gm_p + gm_n), zero where neither side conducts."""
+    gm_p, gm_n = np.asarray(gm_p, dtype=float), np.asarray(gm_n, dtype=float)
+    if np.any(gm_p < 0) or np.any(gm_n < 0) or not (np.all(np.isfinite(gm_p)) and np.all(np.isfinite(gm_n))):
+        raise BenchError("the switches' gm must be finite and not negative")
+    both = gm_p + gm_n
+    return np.where(both > 0, 2 * gm_p * gm_n / np.where(both > 0, both, 1.0), 0.0)
 
 
 def converted_current(lo):
@@ -536,24 +554,52 @@ def lo_input_stages():
     raise BenchError("pf_lo_input: the chain from the gate does not reach the output")
 
 
-def own_noise(log, node, devices):
-    """The output noise density (V^2/Hz) at a node that the named devices make, from the per-device lines of one
-    .noise run with a summary; the devices' parts are summed once each, and the whole is checked against the total."""
-    parts = dict(re.findall(r"^\s*(onoise\S*)\s*=\s*(\S+)", log, re.M))
-    total = parts.pop("onoise_spectrum", None)
+def own_parts(parts, total, node, devices):
+    """The output noise density (V^2/Hz) at a node that the named devices make, from per-device parts (V/sqrt(Hz))
+    by vector name and their total. A device's part is summed once, not again with its components, and the parts
+    must add to the total."""
     if total is None or not parts:
         raise BenchError(f"no per-device noise at {node}")
     names = set(parts)
-    whole = {name: float(number) for name, number in parts.items()
+    whole = {name: np.asarray(number, dtype=float) for name, number in parts.items()
              if not any(name != other and name.startswith(other) and name[len(other)] in "._" for other in names)}
     paths = {name: re.sub(r"^onoise[._]?[a-z]\.", "", name) for name in whole}
-    own = sum(whole[name] ** 2 for name, path in paths.items() if any(path.startswith(f"{d}.") for d in devices))
-    summed = sum(number ** 2 for number in whole.values())
-    if not 0.98 < summed / float(total) ** 2 < 1.02:
-        raise BenchError(f"the device parts at {node} add to {summed / float(total) ** 2:.3f} of the total")
-    if own <= 0:
+    mine = [whole[name] ** 2 for name, path in paths.items() if any(path.startswith(f"{d}.") for d in devices)]
+    if not mine:
+        raise BenchError(f"{', '.join(devices)} make no noise at {node}")
+    own = np.sum(mine, axis=0)
+    summed = np.sum([number ** 2 for number in whole.values()], axis=0)
+    ratio = summed / np.asarray(total, dtype=float) ** 2
+    if not np.all((ratio > 0.98) & (ratio < 1.02)):
+        worst = float(ratio.flat[np.argmax(np.abs(ratio - 1))])
+        raise BenchError(f"the device parts at {node} add to {worst:.3f} of the total")
+    if np.any(own <= 0):
         raise BenchError(f"{', '.join(devices)} make no noise at {node}")
     return own
+
+
+def own_noise(log, node, devices):
+    """The own output noise density at a node from the per-device lines of one single-point .noise run."""
+    parts = dict(re.findall(r"^\s*(onoise\S*)\s*=\s*(\S+)", log, re.M))
+    total = parts.pop("onoise_spectrum", None)
+    return float(own_parts({name: float(number) for name, number in parts.items()},
+                           None if total is None else float(total), node, devices))
+
+
+def own_spectrum(table, node, devices, frequencies):
+    """The own output noise density over a sweep, from a wrdata table of every noise vector of the run."""
+    if "frequency" not in table or len(table["frequency"]) != len(frequencies) or \
+            np.max(np.abs(table["frequency"] - frequencies)) > 1e3:
+        raise BenchError(f"the noise sweep at {node} is not on the sidebands")
+    parts = {name: values for name, values in table.items()
+             if name.startswith("onoise") and name != "onoise_spectrum"}
+    return own_parts(parts, table.get("onoise_spectrum"), node, devices)
+
+
+def stage_node(side, net, last):
+    """A pf_lo_input stage's output node in the decks, the port for the last stage."""
+    instance, out, _ = LO_SIDES[side]
+    return out if net == last else f"{instance}.{net}"
 
 
 def lo_input_noise(crossing, current):
@@ -570,8 +616,7 @@ def lo_input_noise(crossing, current):
     last = stages[-1][0]
 
     def node(side, net):
-        instance, out, _ = LO_SIDES[side]
-        return out if net == last else f"{instance}.{net}"
+        return stage_node(side, net, last)
 
     runs = []
     for side in LO_SIDES:
@@ -679,3 +724,130 @@ wrdata lo_slopes.txt {probes}
     for name, wave, other in (("lo_p", lo_p, lo_n), ("lo_n", lo_n, lo_p)):
         gates[name] = tuple(mean_slope(grid, wave, found) for found in passes(wave - other, 0.0, SLOPE_PERIODS))
     return slopes, gates
+
+
+def sidebands():
+    """The two noise sweeps, at k f_LO + f_IF from k = 0 and at k f_LO - f_IF from k = 1, with their frequencies."""
+    upper = F_IF + F_LO * np.arange(HARMONICS + 1)
+    lower = F_LO * np.arange(1, HARMONICS + 1) - F_IF
+    return [(f"lin {len(upper)} {upper[0]} {upper[-1]}", upper), (f"lin {len(lower)} {lower[0]} {lower[-1]}", lower)]
+
+
+def sideband_spectrum(upper, lower):
+    """[S(f_IF), (S(k f_LO - f_IF), S(k f_LO + f_IF)) for k = 1 ..] from the two sweeps."""
+    if len(upper) != HARMONICS + 1 or len(lower) != HARMONICS:
+        raise BenchError("a noise sweep misses sidebands")
+    return [float(upper[0])] + [(float(lower[k - 1]), float(upper[k])) for k in range(1, HARMONICS + 1)]
+
+
+def chain_spectra(name, current, pins, points, outputs):
+    """Own noise spectra at the sidebands from .noise runs of both LO chains with the driver and the pair, the LO
+    ports behind their noiseless 50 ohm, and the named nodes held by DC sources.
+
+    pins: node by label. points: the held values by label, one dict for each operating point. outputs: (key, target,
+    devices) for each spectrum, where the target is a node, whose noise voltage is taken, or a pin's label, whose
+    noise current is taken (A^2/Hz). Returns for each point a dict of spectra by key and the DC currents (A) that
+    the pins carry into their nodes, by label.
+    """
+    labels = list(pins)
+    holds = [f"Vpin{index} {pins[label]} 0 dc 0.9\nHpin{index} pin{index} 0 Vpin{index} -1"
+             for index, label in enumerate(labels)]
+    lines, files, plot = [], [], 0
+    for number, point in enumerate(points):
+        for index, label in enumerate(labels):
+            if label not in point:
+                raise BenchError(f"no held value for {label}")
+            lines.append(f"alter vpin{index} dc = {point[label]:.9g}")
+        if labels:
+            lines.append(f"op\necho point {number}\nprint " + " ".join(f"v(pin{index})" for index in range(len(labels))))
+        for key, target, devices in outputs:
+            expression = f"v(pin{labels.index(target)})" if target in labels else f"v({target})"
+            for half, (sweep, frequencies) in enumerate(sidebands()):
+                plot += 2
+                path = f"{name}_{number}_{key.replace('.', '_')}_{half}.txt"
+                lines.append(f"noise {expression} Vnoise_in {sweep} 1\nsetplot noise{plot - 1}\nwrdata {path} all")
+                files.append((number, key, half, path, devices, frequencies))
+    newline = "\n"
+    body = f"""
+Vdd vdd 0 {{vdd}}
+Vnoise_in noise_in 0 dc 0 ac 1
+Rnoise_in noise_in 0 1k noisy=0
+Rlop lop 0 50 noisy=0
+Rlon lon 0 50 noisy=0
+Xlip lop gate_p gate_p buf_p vdd 0 pf_lo_input
+Xlin lon gate_n gate_n buf_n vdd 0 pf_lo_input
+Xdrv buf_p buf_n lo_p lo_n vdd 0 pf_lo_driver
+Itail tail 0 {current}
+Xsw tail lo_p lo_n vdd vdd 0 pf_switch_pair
+{newline.join(holds)}
+{wires({"lo_p": "lo_p", "lo_n": "lo_n"})}.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{newline.join(lines)}
+.endc
+"""
+    log = run(name, body)
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    found = {}
+    for number, key, half, path, devices, frequencies in files:
+        table = signals.read_table(folder / path)
+        found[(number, key, half)] = own_spectrum(table, key, devices, frequencies)
+    sections = re.split(r"^point (\d+)\s*$", log, flags=re.M)
+    printed = {int(sections[i]): sections[i + 1] for i in range(1, len(sections) - 1, 2)}
+    results = []
+    for number in range(len(points)):
+        if labels and number not in printed:
+            raise BenchError(f"{name}: no operating point {number}")
+        currents = {label: value(printed[number], f"v(pin{index})") for index, label in enumerate(labels)}
+        spectra = {key: sideband_spectrum(found[(number, key, 0)], found[(number, key, 1)]) for key, _, _ in outputs}
+        results.append((spectra, currents))
+    return results
+
+
+def edge_windows(times, source, source_level, output, output_level, periods, count):
+    """The span over which an inverting stage's own devices set each of its output edges, from the source's pass
+    through its level (the stage's trip point) to the output's pass through its own, with the output's slope there
+    and count instants over the span, each as the source's and the output's value, the last at the output's pass.
+
+    Returns {+1: (span, slope, [(source, output), ..]), -1: ..} by the output edge's direction, each the mean over
+    the window's edges, the instants taken from the edge nearest the window's middle.
+    """
+    step = (times[-1] - times[0]) / (len(times) - 1)
+
+    def crossings(values, level):
+        rising, falling = passes(values, level, periods)
+        result = []
+        for sense, found in ((1, rising), (-1, falling)):
+            at = times[found] + (level - values[found]) / (values[found + 1] - values[found]) * step
+            result.extend((time, sense, (values[index + 1] - values[index]) / step) for time, index in zip(at, found))
+        return result
+
+    inputs = crossings(source, source_level)
+    found = {}
+    for end, sense, slope in crossings(output, output_level):
+        earlier = [time for time, direction, _ in inputs if direction == -sense and time < end]
+        if earlier:
+            span = end - max(earlier)
+            if span > 0.5 / F_LO:
+                raise BenchError(f"an output edge comes {span * 1e12:.1f} ps after its input edge, over half a period")
+            found.setdefault(sense, []).append((end, span, slope))
+    middle = (times[0] + times[-1]) / 2
+    windows = {}
+    for sense in (1, -1):
+        if sense not in found:
+            raise BenchError("no output edge follows an input edge")
+        edges = found[sense]
+        span = float(np.mean([edge[1] for edge in edges]))
+        slope = float(np.mean([edge[2] for edge in edges]))
+        end = min(edges, key=lambda edge: abs(edge[0] - middle))[0]
+        instants = end - span + span * np.arange(1, count + 1) / count
+        values = list(zip(periodic_value(times, source, instants), periodic_value(times, output, instants)))
+        windows[sense] = (span, slope, [(float(a), float(b)) for a, b in values])
+    return windows
+
+
+def periodic_value(times, values, instants):
+    """A trace over whole periods read at other instants, taken round the window."""
+    span = (times[-1] - times[0]) * len(times) / (len(times) - 1)
+    return np.interp(np.mod(instants - times[0], span), times - times[0], values, period=span)

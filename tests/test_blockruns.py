@@ -81,3 +81,94 @@ def test_stages_refuse_a_broken_or_missing_cell(monkeypatch, case):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / case))
     with pytest.raises((blockruns.BenchError, OSError)):
         blockruns.lo_input_stages()
+
+
+def test_own_spectrum_sums_each_device_over_the_sweep():
+    table = blockruns.signals.read_table(CASES / "noise_parts_sweep.txt")
+    own = blockruns.own_spectrum(table, "xlip.mid", ["xlip.xm3", "xlip.xm4"], np.array([50e6, 2.55e9]))
+    assert own == pytest.approx([9e-18 + 16e-18, 36e-18 + 64e-18], rel=1e-6, abs=0)
+    assert blockruns.own_spectrum(table, "xlip.mid", ["xlip.xm4"], np.array([50e6, 2.55e9])) == pytest.approx(
+        [16e-18, 64e-18], rel=1e-6, abs=0)
+
+
+def test_own_spectrum_refuses_a_device_silent_at_one_frequency_or_other_frequencies():
+    table = blockruns.signals.read_table(CASES / "noise_parts_sweep.txt")
+    with pytest.raises(blockruns.BenchError, match="no noise"):
+        blockruns.own_spectrum(table, "xlip.out", ["xlip.xm5"], np.array([50e6, 2.55e9]))
+    with pytest.raises(blockruns.BenchError, match="sidebands"):
+        blockruns.own_spectrum(table, "xlip.mid", ["xlip.xm3"], np.array([50e6, 2.45e9]))
+    with pytest.raises(blockruns.BenchError, match="sidebands"):
+        blockruns.own_spectrum(table, "xlip.mid", ["xlip.xm3"], np.array([50e6]))
+
+
+def test_own_spectrum_refuses_parts_that_miss_the_total():
+    table = blockruns.signals.read_table(CASES / "noise_parts_sweep.txt")
+    table["onoise_spectrum"] = table["onoise_spectrum"] * np.array([1.0, 1.5])
+    with pytest.raises(blockruns.BenchError, match="add to"):
+        blockruns.own_spectrum(table, "xlip.mid", ["xlip.xm3"], np.array([50e6, 2.55e9]))
+
+
+def test_sidebands_pair_the_lower_and_upper_sweeps():
+    (upper_sweep, upper), (lower_sweep, lower) = blockruns.sidebands()
+    assert upper[0] == blockruns.F_IF and upper[2] == 2 * blockruns.F_LO + blockruns.F_IF
+    assert lower[0] == blockruns.F_LO - blockruns.F_IF and len(lower) == blockruns.HARMONICS
+    spectrum = blockruns.sideband_spectrum(np.arange(len(upper)) + 100.0, np.arange(len(lower)) + 1.0)
+    assert spectrum[0] == 100.0
+    assert spectrum[3] == (3.0, 103.0)
+    with pytest.raises(blockruns.BenchError):
+        blockruns.sideband_spectrum(upper[:-1], lower)
+
+
+@pytest.mark.parametrize("gm_p, gm_n, expected", [(0.01, 0.01, 0.01), (0.03, 0.01, 0.015), (0.01, 0.03, 0.015),
+                                                  (0.02, 0.0, 0.0), (0.0, 0.0, 0.0)])
+def test_differential_gm_of_the_pair(gm_p, gm_n, expected):
+    assert blockruns.differential_gm([gm_p], [gm_n])[0] == pytest.approx(expected, rel=1e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("gm_n", [-0.01, math.nan])
+def test_differential_gm_refuses_bad_gm(gm_n):
+    with pytest.raises(blockruns.BenchError):
+        blockruns.differential_gm([0.01], [gm_n])
+
+
+def ramps(times, edge, up, down, level=0.9, swing=0.9, high=200e-12):
+    """A wave over 400 ps periods that rises through level at edge and falls through it high later, with slopes
+    up and down."""
+    period = 400e-12
+    phase = np.mod(times - edge + (period - high) / 2, period)
+    middle = (period - high) / 2
+    rising = np.clip(level + up * (phase - middle), level - swing, level + swing)
+    falling = np.clip(level - down * (phase - middle - high), level - swing, level + swing)
+    return np.where(phase < middle + high / 2, rising, falling)
+
+
+def test_edge_windows_span_from_the_input_pass_to_the_output_pass():
+    times = np.arange(4000) * 1.6e-9 / 4000
+    source = ramps(times, 100e-12, 30e9, 60e9)
+    # the output rises 40 ps after the source falls, and falls 25 ps after it rises
+    output = ramps(times, 340e-12, 20e9, 50e9, level=0.8, high=185e-12)
+    windows = blockruns.edge_windows(times, source, 0.9, output, 0.8, 4, 4)
+    span, slope, points = windows[1]
+    assert span == pytest.approx(40e-12, rel=1e-3, abs=0)
+    assert slope == pytest.approx(20e9, rel=1e-3)
+    assert points[-1][1] == pytest.approx(0.8, abs=2e-3)
+    assert points[0][0] == pytest.approx(0.9 - 60e9 * 10e-12, abs=2e-3)
+    assert points[0][1] == pytest.approx(0.8 - 20e9 * 30e-12, abs=2e-3)
+    span, slope, points = windows[-1]
+    assert span == pytest.approx(25e-12, rel=1e-3, abs=0)
+    assert slope == pytest.approx(-50e9, rel=1e-3)
+    assert points[-1][1] == pytest.approx(0.8, abs=2e-3)
+
+
+def test_edge_windows_refuse_an_output_that_does_not_switch():
+    times = np.arange(4000) * 1.6e-9 / 4000
+    source = ramps(times, 100e-12, 30e9, 60e9)
+    with pytest.raises(blockruns.BenchError):
+        blockruns.edge_windows(times, source, 0.9, np.full(4000, 1.8), 0.8, 4, 4)
+
+
+def test_periodic_value_wraps_round_the_window():
+    times = np.arange(100) * 4e-12
+    values = np.sin(2 * math.pi * times / 400e-12)
+    assert blockruns.periodic_value(times, values, np.array([-100e-12, 500e-12])) == pytest.approx([-1.0, 1.0],
+                                                                                                  abs=2e-3)
