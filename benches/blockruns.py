@@ -759,7 +759,8 @@ def chain_spectra(name, current, pins, points, outputs):
                 raise BenchError(f"no held value for {label}")
             lines.append(f"alter vpin{index} dc = {point[label]:.9g}")
         if labels:
-            lines.append(f"op\necho point {number}\nprint " + " ".join(f"v(pin{index})" for index in range(len(labels))))
+            probes = " ".join(f"v(pin{index})" for index in range(len(labels)))
+            lines.append(f"op\necho point {number}\nprint {probes}")
         for key, target, devices in outputs:
             expression = f"v(pin{labels.index(target)})" if target in labels else f"v({target})"
             for half, (sweep, frequencies) in enumerate(sidebands()):

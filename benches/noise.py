@@ -51,9 +51,10 @@ def periods_of(times):
 def first_stage(traces, crossing, current, stages, held):
     """The first stage of each side as a source with one spectrum.
 
-    The first stage is self-biased and takes a slow sinusoid, so it is treated as nearly linear. Its spectrum comes
-    from one .noise run with its own loop closed, the next stage's output held at its level, so that the next stage's
-    static gain adds no Miller capacitance.
+    The first stage takes the LO sinusoid through its coupling capacitor and is self-biased at its trip point, which
+    the sinusoid passes slowly, so it is taken as nearly linear there. Its spectrum comes from one .noise run with its
+    own loop closed and the next stage's output held at its level, so that the next stage's static gain adds no Miller
+    capacitance.
     """
     names = [net for net, _ in stages]
     net, devices = stages[0]
@@ -78,11 +79,11 @@ def switching_stage(key, traces, crossing, current, sides, inversions):
     """A switching stage of both sides as sources, one for each side and edge direction.
 
     sides: by side, the stage's input node and its trip level, its output node and its level there, and its own
-    devices. inversions: the inverting stages after it, or None for the driver, whose output is the switch gate and
-    whose weight is g(t) alone. The own devices' noise current into the output is taken at instants over each
-    edge's span, with the input and the output held at the values that they take there in the running chain, and
-    model.noise.edge_spectrum turns it into the voltage that moves the edge. A rising and a falling edge are set by
-    different devices, so each is a source of its own with its own part of the weight.
+    devices. inversions: the inverting stages after it, or None for the driver, whose output is the switch gate.
+    The own devices' noise current into the output is taken at instants over each edge's span, with the input and
+    the output held at the values that they take there in the running chain, and model.noise.edge_spectrum turns it
+    into the voltage that moves the edge. A rising and a falling edge are set by different devices, so each is a
+    source of its own with its own part of the weight.
     """
     times, g = traces["time"], traces["g"]
     windows, pins = {}, {}
@@ -108,7 +109,7 @@ def switching_stage(key, traces, crossing, current, sides, inversions):
         gate = traces[LO_SIDES[side][2]]
         _, gate_sense, nearest = noise.gate_edges(times, gate, crossing, PERIOD)
         if inversions is None:
-            weight, direction = g, gate_sense[nearest]
+            weight, direction = noise.gate_weight(times, g, gate, crossing, PERIOD), gate_sense[nearest]
         else:
             weight = noise.stage_weight(times, g, gate, crossing, traces[output], output_level, inversions, PERIOD)
             direction = gate_sense[nearest] * (-1) ** inversions

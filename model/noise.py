@@ -12,7 +12,8 @@ turns back into a gate voltage. Each stage therefore enters through a periodic w
 
 w(t) = g(t) v_gate'(t) / s(t)
 
-and the driver, whose noise is the gate noise itself, through w(t) = g(t). Each weight is folded through its
+and the driver, whose output is the gate itself, through the same weight with s the gate's slope where the gates
+cross, which is g(t) alone where the gate's slope is even over the window. Each weight is folded through its
 source's own spectrum like p(t) through M1's:
 
 N = Z_IF^2 ( |w_0|^2 S(f_IF) + sum over k of |w_k|^2 [S(k f_LO - f_IF) + S(k f_LO + f_IF)] + tail S_last )
@@ -156,6 +157,22 @@ def stage_weight(times, g, gate, level, stage, stage_level, inversions, period):
         raise NoiseError("g must not be negative")
     gate_slope = (np.roll(gate, -1) - np.roll(gate, 1)) / (2 * step)
     return g * gate_slope / slopes
+
+
+def gate_weight(times, g, gate, level, period):
+    """w(t) = g(t) v_gate'(t) / s of the driver on one side, with s the gate's slope where it passes level.
+
+    The driver's noise is taken as a shift of the gate's edge, given as the voltage s times that shift, so the gate
+    moves by v_gate'(t) times the shift at each instant of the window. Where the gate's slope is even over the window
+    this is g(t) alone.
+    """
+    _, _, nearest = gate_edges(times, gate, level, period)
+    times, step, _, (g, gate) = _periodic(times, period, [("g", g), ("the gate", gate)])
+    if np.any(g < 0):
+        raise NoiseError("g must not be negative")
+    gate_slope = (np.roll(gate, -1) - np.roll(gate, 1)) / (2 * step)
+    _, _, steps = _passes(gate, level)
+    return g * gate_slope / (steps / step)[nearest]
 
 
 def weight_coefficients(times, weight, period, harmonics=fold.HARMONICS):

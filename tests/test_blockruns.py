@@ -47,8 +47,8 @@ def test_passes_refuse_ringing_or_no_edge(level):
 def test_own_noise_sums_each_device_once():
     log = (CASES / "noise_parts.log").read_text()
     own = blockruns.own_noise(log, "xlip.mid", ["xlip.xm3", "xlip.xm4"])
-    assert own == pytest.approx(9e-18 + 16e-18, rel=1e-5)
-    assert blockruns.own_noise(log, "xlip.first", ["xlip.xr1"]) == pytest.approx(4e-18, rel=1e-5)
+    assert own == pytest.approx(9e-18 + 16e-18, rel=1e-5, abs=0)
+    assert blockruns.own_noise(log, "xlip.first", ["xlip.xr1"]) == pytest.approx(4e-18, rel=1e-5, abs=0)
 
 
 def test_own_noise_refuses_parts_that_miss_the_total():

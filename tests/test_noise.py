@@ -420,3 +420,34 @@ def test_white_current_noise_over_an_edge_aliases_to_the_closed_form():
 def test_bad_edges_raise(change):
     with pytest.raises(noise.NoiseError):
         edge(**change)
+
+
+def test_an_even_gate_slope_leaves_the_driver_weight_at_g():
+    times, g, gate, _ = synthetic()
+    assert noise.gate_weight(times, g, gate, 0.9, PERIOD) == close(g, 1e-9)
+
+
+def test_a_sinusoidal_gate_weights_the_driver_by_its_slope_over_the_window():
+    times = np.arange(2 * PER_PERIOD) * STEP
+    phase = 2 * math.pi * (times - 100e-12) / PERIOD
+    gate = 0.9 + 0.9 * np.sin(phase)
+    g = window(times, [100e-12, 300e-12], 80e-12, 0.01)
+    weight = noise.gate_weight(times, g, gate, 0.9, PERIOD)
+    # the slope at the crossing is the peak, so the window's edges count cos^2 of their phase
+    half = math.pi * 80e-12 / PERIOD
+    expected = 0.01 ** 2 * 2 / (2 * math.pi) * (half + math.sin(2 * half) / 2)
+    assert np.mean(weight ** 2) == close(expected, 1e-3)
+    assert np.all(weight[g > 0] > 0)
+
+
+@pytest.mark.parametrize("change", ["negative_g", "no_edge", "short"])
+def test_bad_driver_weights_raise(change):
+    times, g, gate, _ = synthetic()
+    if change == "negative_g":
+        g = -g
+    elif change == "no_edge":
+        gate = np.full(len(times), 1.8)
+    else:
+        g = g[:-1]
+    with pytest.raises(noise.NoiseError):
+        noise.gate_weight(times, g, gate, 0.9, PERIOD)
