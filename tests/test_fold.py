@@ -59,7 +59,7 @@ def test_duty_cycle_offset_raises_the_factor_and_keeps_c0():
 def test_folded_noise_of_a_sinusoid_is_its_one_term():
     c = np.array([0, 0.5, 0, 0])
     s_gm = [1e-22, (4e-22, 4e-22), (2e-22, 2e-22), (2e-22, 2e-22)]
-    assert fold.output_noise(c, 0.0, s_gm, z_if=300.0) == pytest.approx(300.0 ** 2 * 0.25 * 8e-22)
+    assert fold.output_noise(c, 0.0, s_gm, z_if=300.0) == pytest.approx(300.0 ** 2 * 0.25 * 8e-22, rel=1e-9, abs=0)
 
 
 def test_folded_noise_counts_the_parseval_tail_at_the_last_harmonic():
