@@ -104,6 +104,25 @@ Conversion coefficient with the drains held
    against 10.7% in the whole circuit, where the drains sit on the IF load. The tone run now has the top's IF load
    on the drains, and the error at ff_cold is -0.01 dB.
 
+LO terms from held voltage spectra
+   The first weighted form of the LO input stages' term took each switching stage's .noise at quasi-static bias
+   points along its edge, with its input held at its running value and mapped back by the chain's delay. At those
+   inputs each stage's operating point sits at a rail, so its spectra were 10 to 20 times below the held chain's, and
+   the terms came out 0.02 to 0.05 of the white form (NF estimate 6.26 dB at tt). The switching stages and the driver
+   now take their own devices' noise current at four instants over each edge, and its charge over the edge's span
+   moves the edge (model/noise.py, edge_spectrum).
+
+Driver weighted by g(t) alone
+   With the driver's spectrum defined against the gate's slope where the gates cross, a weight of g(t) alone left
+   the driver term at 0.287 of the white form at tt, off by the gate's slope over the window against its slope at the
+   crossing. The driver now has the same weight as the stages, g(t) v_gate'(t) / s, with s the gate's slope at the
+   crossing, which is g(t) where the slope is even and 1.65 times it on the rising edge at ff_cold.
+
+Density checks that could not fail
+   pytest.approx keeps an absolute tolerance of 1e-12 by default, so comparisons of noise densities near 1e-17
+   V^2/Hz passed whatever the value, in tests of the noise estimate and of the fold. Every density comparison now sets
+   abs=0.
+
 Layout
 ------
 
