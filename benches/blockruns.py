@@ -116,6 +116,18 @@ def top_wires():
     return {net: (name, value) for name, net, value in found}
 
 
+def gate_resistance(text=None):
+    """The top's lumped gate resistance of M1 between the gate coil and the cell's gate port, as its name and value."""
+    text = (ROOT / "spice" / "puck_fold.sp").read_text() if text is None else text
+    found = re.findall(r"^(R_\w+)\s+gate_coil\s+gate\s+(\{[^{}\n]*\}|\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise BenchError(f"the top has {len(found)} gate resistances between gate_coil and gate, not one")
+    name, value = found[0]
+    if not re.fullmatch(r"\{[^{}]+\}|[0-9.]+(e-?[0-9]+)?[a-z]*", value, re.I):
+        raise BenchError(f"the gate resistance {name} has a garbled value {value}")
+    return name, value
+
+
 def wires(nets):
     """Capacitor lines for the top's wire estimates, on the nets of a block run named as in the top or as given."""
     estimates = top_wires()
@@ -129,9 +141,10 @@ def wires(nets):
 
 
 def front_end(lo, loaded=False):
-    """Bias, 50 ohm source held at 290 K, transconductor with its coils and the pair, whose drains are held at the
-    IF nodes' DC voltage, or loaded by the IF load of the top."""
+    """Bias, 50 ohm source held at 290 K, transconductor with its coils, the top's gate resistance and the pair,
+    whose drains are held at the IF nodes' DC voltage, or loaded by the IF load of the top."""
     loads = wires({"gate": "gate", "tail": "tail", "ifp_int": "drain_p", "ifn_int": "drain_n"})
+    resistor, resistance = gate_resistance()
     if loaded:
         drains = "Vsense_p drain_p ifp_int 0\nVsense_n drain_n ifn_int 0\n" + if_load()
     else:
@@ -144,7 +157,8 @@ Vemf emf 0 dc 0 ac 1
 Rs emf rfin {SOURCE} noisy=0
 Xgmb rfin rf_dc gate_replica shift ib_gm vdd 0 pf_gm_bias
 Xgm gate source tail gate_replica shift vdd 0 pf_transconductor
-Xlg rf_dc gate pf_coil l={lo['lg']}
+Xlg rf_dc gate_coil pf_coil l={lo['lg']}
+{resistor} gate_coil gate {resistance}
 Xls source 0 pf_coil l={lo['ls']}
 Xsw tail lo_p lo_n drain_p drain_n 0 pf_switch_pair
 {loads}{drains}"""

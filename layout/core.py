@@ -78,14 +78,15 @@ class Row:
 
     strips[i] is the net of the diffusion strip left of finger i (len(fingers) + 1 of them), and fingers[i] the net of
     the gate of finger i. Each strip carries licon, li, mcon and a met1 strap over the whole width w; gates stop at
-    the poly extension, so the caller contacts them. kind is "n" or "p".
+    the poly extension, so the caller contacts them. kind is "n" or "p". pullback maps a net to how far its met1
+    straps stop short of the diffusion's bottom and top edges.
     """
 
-    def __init__(self, cell, kind, x, y, w, fingers, strips, length=0.15, end=0.30):
+    def __init__(self, cell, kind, x, y, w, fingers, strips, length=0.15, end=0.30, pullback=None):
         if len(strips) != len(fingers) + 1:
             raise ValueError("a row needs one strip more than fingers")
         self.cell, self.kind, self.w, self.length = cell, kind, w, length
-        self.fingers, self.strips = fingers, strips
+        self.fingers, self.strips, self.pullback = fingers, strips, pullback
         self.x, self.y = x, y
         self.pitch = length + GATE_SPACE
         self.strip_x = []
@@ -103,8 +104,9 @@ class Row:
         for index, centre in enumerate(self.strip_x):
             box(cell, "li", centre - 0.085, y, centre + 0.085, y + w)
             cuts(cell, "licon", centre - 0.085, y + 0.06, centre + 0.085, y + w - 0.06)
-            cuts(cell, "mcon", centre - 0.085, y + 0.06, centre + 0.085, y + w - 0.06)
-            box(cell, "met1", centre - STRAP / 2, y, centre + STRAP / 2, y + w)
+            low, high = (pullback or {}).get(strips[index], (0.0, 0.0))
+            cuts(cell, "mcon", centre - 0.085, y + low + 0.06, centre + 0.085, y + w - high - 0.06)
+            box(cell, "met1", centre - STRAP / 2, y + low, centre + STRAP / 2, y + w - high)
         box(cell, "diff", x, y, self.x1, y + w)
         implant = "nsdm" if kind == "n" else "psdm"
         box(cell, implant, x - 0.125, y - 0.125, self.x1 + 0.125, y + w + 0.125)
@@ -116,7 +118,8 @@ class Row:
 
     def strip(self, index):
         centre = self.strip_x[index]
-        return centre - STRAP / 2, self.y, centre + STRAP / 2, self.y + self.w
+        low, high = (self.pullback or {}).get(self.strips[index], (0.0, 0.0))
+        return centre - STRAP / 2, self.y + low, centre + STRAP / 2, self.y + self.w - high
 
 
 def poly_contact(cell, x0, y0, x1, y1):
@@ -167,13 +170,17 @@ TRANSCONDUCTOR_GATE_MCON = (0.40, 0.57)
 TRANSCONDUCTOR_BAR_METAL = (0.15, 1.20)
 
 # met2 bands over the diffusion, each doubled on met3
-TRANSCONDUCTOR_SOURCE_BAND = (0.15, 1.90)
-TRANSCONDUCTOR_TAIL_BAND = (2.10, 3.85)
-TRANSCONDUCTOR_SOURCE_PLATE = (0.15, 1.85)
-TRANSCONDUCTOR_TAIL_PLATE = (2.15, 3.85)
+# the tail is M1's drain, and the tail's gain multiplies its coupling to the gate, so its met1 straps stop 0.6 um
+# short of the gate bars and its band keeps 0.8 um from the source band
+TRANSCONDUCTOR_SOURCE_BAND = (0.15, 1.40)
+TRANSCONDUCTOR_TAIL_BAND = (2.20, 3.40)
+TRANSCONDUCTOR_TAIL_PULLBACK = (0.60, 0.60)
+
+# top gate bars reach the end ties on met1, passing over the end dummies' contacts
+TRANSCONDUCTOR_TOP_RUN = (0.65, 1.20)
 
 TRANSCONDUCTOR_DRAIN_BAR = (0.75, 1.05)
-TRANSCONDUCTOR_TAP_ROW = (-2.00, -1.50)
+TRANSCONDUCTOR_TAP_ROW = (-3.00, -2.50)
 TRANSCONDUCTOR_TIE_WIDTH = 0.80
 TRANSCONDUCTOR_EDGE = 1.40
 
@@ -228,11 +235,14 @@ def draw_transconductor(cell):
     # the replica's source strip sits between its two fingers, as each of M1's does, so that it carries the same
     # contact drop; source strips on the outside would carry half of it and read about 2% high
     left_strips = ["source"] + ["source" if index % 2 else "tail" for index in range(1, TRANSCONDUCTOR_LEFT_FINGERS + 2)]
-    left = Row(cell, "n", 0.0, 0.0, TRANSCONDUCTOR_FINGER, ["source"] + ["gate"] * TRANSCONDUCTOR_LEFT_FINGERS, left_strips)
+    pullback = {"tail": TRANSCONDUCTOR_TAIL_PULLBACK}
+    left = Row(cell, "n", 0.0, 0.0, TRANSCONDUCTOR_FINGER, ["source"] + ["gate"] * TRANSCONDUCTOR_LEFT_FINGERS, left_strips,
+               pullback=pullback)
     middle = Row(cell, "n", left.x1 + TRANSCONDUCTOR_GAP, 0.0, TRANSCONDUCTOR_FINGER, ["drain_replica", "gate_replica", "gate_replica", "drain_replica"],
                  ["drain_replica", "drain_replica", "vss", "drain_replica", "drain_replica"])
     right_strips = ["source" if (TRANSCONDUCTOR_RIGHT_FINGERS - index) % 2 == 0 else "tail" for index in range(TRANSCONDUCTOR_RIGHT_FINGERS + 1)]
-    right = Row(cell, "n", middle.x1 + TRANSCONDUCTOR_GAP, 0.0, TRANSCONDUCTOR_FINGER, ["gate"] * TRANSCONDUCTOR_RIGHT_FINGERS + ["source"], right_strips + ["source"])
+    right = Row(cell, "n", middle.x1 + TRANSCONDUCTOR_GAP, 0.0, TRANSCONDUCTOR_FINGER, ["gate"] * TRANSCONDUCTOR_RIGHT_FINGERS + ["source"],
+                right_strips + ["source"], pullback=pullback)
     west, east = left.x - TRANSCONDUCTOR_EDGE, right.x1 + TRANSCONDUCTOR_EDGE
 
     # one implant over the diffusion breaks, which are narrower than the nsdm spacing
@@ -247,18 +257,22 @@ def draw_transconductor(cell):
         for top_side in (True, False):
             bars.append((transconductor_gate_bar(cell, gates, top_side), top_side))
     for (x0, x1), top_side in bars:
-        metal = transconductor_above(TRANSCONDUCTOR_BAR_METAL) if top_side else transconductor_below(TRANSCONDUCTOR_BAR_METAL)
-        transconductor_via1_row(cell, x0, x1, *metal)
-    # the top link stops short of the replica, and the end ties close the loop through the bottom link
+        if not top_side:
+            transconductor_via1_row(cell, x0, x1, *transconductor_below(TRANSCONDUCTOR_BAR_METAL))
+
+    # only the bottom link runs on met2, on the source side; the top bars reach the end ties on met1 alone
     left_top, right_top = bars[0][0], bars[2][0]
-    box(cell, "met2", west, TRANSCONDUCTOR_FINGER + TRANSCONDUCTOR_BAR_METAL[0], left_top[1], TRANSCONDUCTOR_FINGER + TRANSCONDUCTOR_BAR_METAL[1])
-    box(cell, "met2", right_top[0], TRANSCONDUCTOR_FINGER + TRANSCONDUCTOR_BAR_METAL[0], east, TRANSCONDUCTOR_FINGER + TRANSCONDUCTOR_BAR_METAL[1])
+    top_metal = transconductor_above(TRANSCONDUCTOR_BAR_METAL)
+    run = transconductor_above(TRANSCONDUCTOR_TOP_RUN)
+    box(cell, "met1", west, run[0], left_top[0] + 0.5, run[1])
+    box(cell, "met1", right_top[1] - 0.5, run[0], east, run[1])
     box(cell, "met2", west, -TRANSCONDUCTOR_BAR_METAL[1], east, -TRANSCONDUCTOR_BAR_METAL[0])
-    for top_side in (True, False):
-        metal = transconductor_above(TRANSCONDUCTOR_BAR_METAL) if top_side else transconductor_below(TRANSCONDUCTOR_BAR_METAL)
-        via2_stack(cell, west, metal[0], west + TRANSCONDUCTOR_TIE_WIDTH, metal[1])
-        via2_stack(cell, east - TRANSCONDUCTOR_TIE_WIDTH, metal[0], east, metal[1])
     for x0 in (west, east - TRANSCONDUCTOR_TIE_WIDTH):
+        box(cell, "met1", x0, top_metal[0], x0 + TRANSCONDUCTOR_TIE_WIDTH, top_metal[1])
+        box(cell, "met2", x0, top_metal[0], x0 + TRANSCONDUCTOR_TIE_WIDTH, top_metal[1])
+        via1_stack(cell, x0, top_metal[0], x0 + TRANSCONDUCTOR_TIE_WIDTH, top_metal[1])
+        for metal in (top_metal, transconductor_below(TRANSCONDUCTOR_BAR_METAL)):
+            via2_stack(cell, x0, metal[0], x0 + TRANSCONDUCTOR_TIE_WIDTH, metal[1])
         box(cell, "met3", x0, -TRANSCONDUCTOR_BAR_METAL[1], x0 + TRANSCONDUCTOR_TIE_WIDTH, TRANSCONDUCTOR_FINGER + TRANSCONDUCTOR_BAR_METAL[1])
     for top_side in (True, False):
         contact = transconductor_above(TRANSCONDUCTOR_GATE_LI) if top_side else transconductor_below(TRANSCONDUCTOR_GATE_LI)
@@ -317,17 +331,16 @@ def draw_transconductor(cell):
             via1_column(cell, row.strip_x[index], *band)
     for band in (TRANSCONDUCTOR_SOURCE_BAND, TRANSCONDUCTOR_TAIL_BAND):
         box(cell, "met2", left.x, band[0], right.x1, band[1])
-    for plate in (TRANSCONDUCTOR_SOURCE_PLATE, TRANSCONDUCTOR_TAIL_PLATE):
-        box(cell, "met3", left.x, plate[0], right.x1, plate[1])
-        cuts(cell, "via2", left.x + 0.085, plate[0] + 0.085, right.x1 - 0.085, plate[1] - 0.085)
+        box(cell, "met3", left.x, band[0], right.x1, band[1])
+        cuts(cell, "via2", left.x + 0.085, band[0] + 0.085, right.x1 - 0.085, band[1] - 0.085)
 
     # substrate ties
     tap(cell, "p", west, TRANSCONDUCTOR_TAP_ROW[0], east, TRANSCONDUCTOR_TAP_ROW[1])
 
     # ports
     label(cell, "met2", "gate", left.x, -TRANSCONDUCTOR_BAR_METAL[1], right.x1, -TRANSCONDUCTOR_BAR_METAL[0])
-    label(cell, "met3", "source", left.x, TRANSCONDUCTOR_SOURCE_PLATE[0], right.x1, TRANSCONDUCTOR_SOURCE_PLATE[1])
-    label(cell, "met3", "tail", left.x, TRANSCONDUCTOR_TAIL_PLATE[0], right.x1, TRANSCONDUCTOR_TAIL_PLATE[1])
+    label(cell, "met3", "source", left.x, TRANSCONDUCTOR_SOURCE_BAND[0], right.x1, TRANSCONDUCTOR_SOURCE_BAND[1])
+    label(cell, "met3", "tail", left.x, TRANSCONDUCTOR_TAIL_BAND[0], right.x1, TRANSCONDUCTOR_TAIL_BAND[1])
     label(cell, "met3", "gate_replica", riser[0], top - 0.4, riser[2], top)
     label(cell, "met1", "vdd", switch_gate - 0.215, top - 0.4, switch_gate + 0.215, top)
     shift = switch.strip(1)

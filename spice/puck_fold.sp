@@ -7,7 +7,7 @@ Xbias iref ib_gm vbn vbp vdd vss pf_bias
 * the coils were tuned once on the extracted core at tt with the lo running, then held
 Xgmb rfin rf_dc gate_replica shift ib_gm vdd vss pf_gm_bias
 Xgm gate source tail gate_replica shift vdd vss pf_transconductor
-Xlg rf_dc gate pf_coil l=17.5n
+Xlg rf_dc gate_coil pf_coil l=17.5n
 Xls source vss pf_coil l=0.3n
 Xsw tail lo_p lo_n ifp_int ifn_int vss pf_switch_pair
 
@@ -29,4 +29,11 @@ C_lo_p lo_p vss 10f
 C_lo_n lo_n vss 10f
 C_drain_p ifp_int vss 10f
 C_drain_n ifn_int vss 10f
+
+* gate resistance of M1
+* the extraction is capacitance only and an ideal resistor fails LVS inside the drawn cell, so it stands here
+* the 35 fingers are 4 um by 0.15 um and contacted at both ends: rp1*w/(12*l) along each finger, and at each end
+* 1.5 squares of poly and two licons in parallel; rp1 and rcp1 are the kit's poly sheet and poly contact
+* resistances for the corner (SKY130 SPICE models, resistor and capacitor corners), 5.1 ohm at typical
+R_gate gate_coil gate {(rp1*4/(12*0.15) + (1.5*rp1 + rcp1/2)/2)/35}
 .ends

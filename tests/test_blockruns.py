@@ -81,3 +81,20 @@ def test_stages_refuse_a_broken_or_missing_cell(monkeypatch, case):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / case))
     with pytest.raises((blockruns.BenchError, OSError)):
         blockruns.lo_input_stages()
+
+
+def test_gate_resistance_comes_from_the_top_and_holds_the_finger_geometry():
+    name, value = blockruns.gate_resistance()
+    assert name == "R_gate"
+    typical = eval(value.strip("{}"), {"rp1": 48.2, "rcp1": 145.28})
+    assert typical == pytest.approx((48.2 * 4 / 1.8 + (1.5 * 48.2 + 72.64) / 2) / 35, rel=1e-6)
+    assert 5.0 < typical < 5.3
+    high = eval(value.strip("{}"), {"rp1": 53.52, "rcp1": 213.88})
+    assert high > typical
+
+
+@pytest.mark.parametrize("case", ["top_gate_resistance_twice.sp", "top_gate_resistance_garbled.sp",
+                                  "top_gate_resistance_missing.sp"])
+def test_gate_resistance_refuses_a_top_without_exactly_one_readable_resistor(case):
+    with pytest.raises(blockruns.BenchError, match="gate resistance"):
+        blockruns.gate_resistance((CASES / case).read_text())

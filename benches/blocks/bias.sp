@@ -21,7 +21,9 @@ Rsource emf rfin 50
 Xbias iref ib_gm vbn vbp vdd 0 pf_bias
 Xgmb rfin rf_dc gate_replica shift ib_gm vdd 0 pf_gm_bias
 Xgm gate source tail_m1 gate_replica shift vdd 0 pf_transconductor
-Xlg rf_dc gate pf_coil l=20.3n
+Xlg rf_dc gate_coil pf_coil l=20.3n
+* M1's gate resistance as in the top
+R_gate gate_coil gate {(rp1*4/(12*0.15) + (1.5*rp1 + rcp1/2)/2)/35}
 Xls source 0 pf_coil l=0.15n
 Vsense tail tail_m1 0
 Xsw tail lo_p lo_n ifp_int ifn_int 0 pf_switch_pair
