@@ -2,6 +2,7 @@
 
 * input device
 * the model has no gate resistance and the extraction is capacitance only, so the 4 um fingers are contacted at both ends
+* and their resistance stands in the top as a lumped resistor
 XM1 tail gate source vss sky130_fd_pr__nfet_01v8 l=0.15 w=140 nf=35 ad=20.88 as=20.88 pd=154.4 ps=154.4   $ 17.5 replicas, 2.5 mA at gm/ID 11, small for Gm_port because the gate-drain overlap sees a tail gain near 2
 
 * replica

@@ -7,8 +7,8 @@ Xbias iref ib_gm vbn vbp vdd vss pf_bias
 * the coils were tuned once on the extracted core at tt with the lo running, then held
 Xgmb rfin rf_dc gate_replica shift ib_gm vdd vss pf_gm_bias
 Xgm gate source tail gate_replica shift vdd vss pf_transconductor
-Xlg rf_dc gate_coil pf_coil l=17.5n
-Xls source vss pf_coil l=0.3n
+Xlg rf_dc gate_coil pf_coil l=18n
+Xls source vss pf_coil l=0.15n
 Xsw tail lo_p lo_n ifp_int ifn_int vss pf_switch_pair
 
 * lo path
