@@ -31,9 +31,10 @@ C_drain_p ifp_int vss 10f
 C_drain_n ifn_int vss 10f
 
 * gate resistance of M1
-* the extraction is capacitance only and an ideal resistor fails LVS inside the drawn cell, so it stands here
-* the 35 fingers are 4 um by 0.15 um and contacted at both ends: rp1*w/(12*l) along each finger, and at each end
-* 1.5 squares of poly and two licons in parallel; rp1 and rcp1 are the kit's poly sheet and poly contact
-* resistances for the corner (SKY130 SPICE models, resistor and capacitor corners), 5.1 ohm at typical
+* an ideal resistor inside the drawn cell fails LVS, and its extraction is capacitance only, so it stands here
+* each of the 35 fingers (4 um by 0.15 um) is contacted at both ends, which gives rp1*w/(12*l) along the finger and
+* half of one end's access, 1.5 squares of poly and two licons in parallel
+* rp1 and rcp1 are the kit's poly sheet and licon resistances at the corner (SKY130 SPICE models, resistor and
+* capacitor corner parameters), which give 5.1 ohm at typical
 R_gate gate_coil gate {(rp1*4/(12*0.15) + (1.5*rp1 + rcp1/2)/2)/35}
 .ends
