@@ -159,6 +159,14 @@ Match lost on extraction
    The coils were tuned once at tt with the LO running to Lg 17.5 nH and Ls 0.3 nH (S11 -34.9 dB at tt, -17.4 dB
    at ff_cold, -19.0 dB at ss_hot and -25.9 dB at ss_cold in the tuning runs) and are held there.
 
+Band spacing alone did not recover the extracted gain
+   With the transconductor's tail and source bands moved apart, the top met2 link dropped, the met3 plates dropped or
+   the substrate ties pulled back, each change alone gained 0.01 to 0.05 dB of CVG at tt at fixed coils. Taking the
+   extracted capacitors out of an AC run one at a time showed that the gate-to-tail coupling alone cost 0.44 dB, most
+   of it where the tail's met1 straps ran up to the gate bars and where the gate's met2 crossed the tail side. The
+   tail straps now stop 0.6 um short of the gate bars and the gate's met2 runs on the source side only, which took
+   the gate-to-tail capacitance from 6.74 to 4.25 fF and recovered 0.20 dB of Gm_port.
+
 Benches
 -------
 
