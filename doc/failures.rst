@@ -65,6 +65,31 @@ Chain stalled at 0.2 V of LO at ss_cold
    threshold nfets squared 0.2 V but left the switches' overlap at 0.31 of M1's current. The third stage now sets the
    overlap alone (n 8 um, p 5 um).
 
+A wider first LO stage moved the noise to the mid stage
+   The first cut of the quieter first stage, three times wider with a 0.74 pF coupling capacitor and the 41 kohm
+   feedback resistor, brought its share of the IF output noise (old white form) from 0.26 to 0.094 at tt, and the
+   mid stage then stood out at 0.085. The first stage is now four times wider and the mid stage twice, so the mid
+   stage's trip point sits on the first stage's bias again (0.788 V at tt).
+
+A faster out stage closed the overlap
+   An out stage 1.5 times wider (n 12 um, p 7.5 um) sharpened its edges and shrank the duty skew that keeps both
+   switches conducting, so the gates crossed at 1.59 V and the least sum of the switches' currents fell to 0.43 of
+   M1's, below the budget of 0.5. The out stage keeps n 8 um and p 5 um.
+
+A larger feedback resistor started too slowly
+   The feedback resistor's noise at 50 MHz moves the first stage's trip point. Three and six times 41 kohm with a
+   1 pF coupling capacitor cut it from 14.6 to 10.5 and 7.7 nV/sqrt(Hz), but the loop's time constant took the
+   start-up at ss_cold to 52 and 106 ns, the second over the 100 ns row. Inside the loop's band the resistor's noise
+   reaches the output as sqrt(R), and above it as 1 / (sqrt(R) C), so a small resistor behind a large capacitor is
+   quieter at the IF and starts faster. The cell now has 11 kohm and 1.9 pF (12.6 nV/sqrt(Hz) at 50 MHz, start-up
+   9.2 ns at ss_cold).
+
+Conversion gain at tt after the wider first stage
+   The wider first stage cost 0.07 dB of CVG at tt (22.87 against 22.94 dB on the earlier transconductor), in three
+   tries. A wider out pfet (6 um) recovered it but took the switches' least current share to 0.57 at tt and ss_cold,
+   so the skew was kept. A 60 ns settle in place of 20 ns halved the loss, so part of it is still settling in the
+   conversion deck's window.
+
 IF path and trim
 ----------------
 
