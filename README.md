@@ -105,24 +105,34 @@ characteristics over the corners, the calibration sequence and the plots.
 
 ## Running it
 
-The main job, the whole circuit at typical from power-up through calibration to conversion of a 1 mV tone:
+The PDK must be under `$PDK_ROOT`, and the sign-off tool `signoff`, ngspice 45, Icarus Verilog, Magic and Netgen must
+be on the path; the project does not contain them. Python 3 with NumPy, pytest and gdstk is installed by `.ci/run`
+with pip. Two commands are needed:
 
     make system
-
-What CI runs (the Python and RTL tests, then `signoff run` on each configuration in `signoff/`):
-
     make ci
 
-The sign-off tool `signoff` must be installed; the project does not contain it. Only the verdict SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is on the list `signoff/pending`, which CI prints first.
-Other tools used: ngspice 45, Icarus Verilog, Magic and Netgen (through `signoff`), Python 3 with NumPy, pytest and
-gdstk (installed by `.ci/run` with pip), and the SKY130 PDK under `$PDK_ROOT`.
+`make system` is the main job. It draws the core, builds `pf_cal`, and runs the whole circuit at typical from
+power-up through calibration to the conversion of a 1 mV tone, nominal and in 8 mismatch samples. It took 9.3
+minutes on 8 shared cores (30 CPU minutes). It prints each sample's offset at code 0 (`offset_raw_mv`), the final
+code (`trim_code`), the offset after calibration (`offset_mv`) and the gain of the calibrated mixer (`cvg_db`), then
+the rows that they meet, and last which cells were simulated from their extracted layouts (pf_transconductor,
+pf_switch_pair and pf_lo_driver, capacitance only) and which from their schematics with the top's wire estimates.
+signoff's own closing line says "Not a sign-off" and names the schematic cells, because `signoff sim` judges no
+layout.
+
+`make ci` is the test command that CI runs: the Python and RTL tests, then `signoff run` on each configuration in
+`signoff/`. Only the verdict SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
+list `signoff/pending`, which CI prints first.
+
 The datasheet's curves are drawn by `make plots RUN=FOLDER` (`doc/plot_datasheet.py`, from the spec folder of a
 sign-off run) and its calibration plot by `doc/plot_system.py`, both with Matplotlib, which CI does not run or
 install. The pictures of the drawn cells (`doc/layout_*.png`) are drawn from the GDS by `doc/plot_layout.py` with the
-klayout module of `$PYTHON_EXE`, also outside CI.
+klayout module of `$PYTHON_EXE`, also outside CI. The block benches in `benches/blocks/` are plain ngspice decks
+used while sizing; signoff runs ngspice with `ngbehavior=hsa`, so a plain ngspice run of them needs a `.spiceinit`
+with `set ngbehavior=hsa` to bias as the benches do.
 
-Longer runs outside CI, each of which writes its own record:
+Longer runs outside CI, each of which writes its own record and leaves it unchanged when no run prints a figure:
 
 | target | runs | record |
 |---|---|---|
