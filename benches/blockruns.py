@@ -499,11 +499,18 @@ print m1_current
 
 
 def port_transconductance(lo):
-    """Gm_port at the RF: M1's drain current per volt of available RF, from an AC run with one switch on."""
+    """Gm_port at the RF: the current into the pair's drains per volt of available RF, from an AC run with one switch
+    on.
+
+    The switch gates are held by pf_lo_driver with its inputs at the rails, not by voltage sources. The driver's output
+    impedance lets the on switch's gate follow the tail through its Cgs, which raises the tail's RF swing and with it
+    the Miller feedback through M1's Cgd that sets the input network's loss.
+    """
     body = front_end(lo) + f"""
-Vlo_p lo_p 0 {{vdd}}
-Vlo_n lo_n 0 0
-.control
+Vin_p in_p 0 0
+Vin_n in_n 0 {{vdd}}
+Xdrv in_p in_n lo_p lo_n vdd 0 pf_lo_driver
+{wires({"lo_p": "lo_p", "lo_n": "lo_n"})}.control
 ac lin 1 {F_RF} {F_RF}
 let gm_port = 2 * mag(i(Vsense_p))
 print gm_port
