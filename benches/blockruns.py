@@ -386,9 +386,12 @@ def differential_gm(gm_p, gm_n):
     return np.where(both > 0, 2 * gm_p * gm_n / np.where(both > 0, both, 1.0), 0.0)
 
 
-def converted_current(lo):
-    """The pair's differential channel current at the IF over M1's channel current at the RF, from one transient with
-    a small RF tone through the real input network and the LO chain running.
+TONE_COLUMNS = ("if_current", "pair_current", "m1_current", "internal", "pins")
+
+
+def tone_run(lo):
+    """One transient with a small RF tone through the real input network, the loaded pair and the LO chain running,
+    reduced by tone_factors.
 
     The tail swings at twice the LO, and through M1's gate-drain capacitance and the input network it puts a current
     into M1 at 2 f_LO - f_RF, which the pair converts to the same IF. A p(t) from a DC step cannot see that term,
@@ -396,27 +399,63 @@ def converted_current(lo):
     """
     groups = core_fingers()
     vectors = " ".join(f"{prefix}[id]" for group in groups.values() for prefix in group)
-    difference = total(groups["p"]) + " - (" + total(groups["n"]) + ")"
     body = front_end(lo, loaded=True).replace("Vemf emf 0 dc 0 ac 1", f"Vemf emf 0 sin(0 {2 * TONE} {F_RF})")
     body += lo_chain() + f"""
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save {vectors}
+save {vectors} v(ifp_int) v(ifn_int) v(ifp) v(ifn)
 tran 1p {TONE_START + TONE_LENGTH} 0 5p
-let if_current = {difference}
+let if_current = {total(groups["p"])} - ({total(groups["n"])})
+let pair_current = {total(groups["p"])} + {total(groups["n"])}
 let m1_current = {total(groups["m1"])}
-wrdata tone.txt if_current m1_current
+let internal = v(ifp_int) - v(ifn_int)
+let pins = v(ifp) - v(ifn)
+wrdata tone.txt {" ".join(TONE_COLUMNS)}
 .endc
 """
     run("tone", body)
-    table = signals.read_table(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "tone.txt")
-    at_if = signals.tone(table["time"], table["if_current"], F_IF, TONE_START, TONE_LENGTH)
-    at_rf = signals.tone(table["time"], table["m1_current"], F_RF, TONE_START, TONE_LENGTH)
-    if abs(at_rf) == 0:
-        raise BenchError("M1 carries no current at the RF")
-    return abs(at_if) / abs(at_rf), abs(at_rf) / TONE, abs(at_if) / TONE
+    return tone_factors(signals.read_table(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "tone.txt"))
+
+
+def tone_factors(table, amplitude=TONE):
+    """The conversion's factors from the columns of a tone run, by name.
+
+    c1 is the pair's differential channel current at the IF over the RF current that the pair's channels carry, the
+    current that Gm_port reads at the drains, so the tail's capacitance is not counted twice. c1_m1 refers the same
+    current to M1's channel instead. gm_pair and gm_m1 are those RF currents per volt of available RF (the source's
+    EMF is twice the amplitude), z_if the IF nodes' differential voltage over the pair's IF current, and
+    follower_gain the pins' differential voltage over the IF nodes'.
+    """
+    missing = [name for name in ("time",) + TONE_COLUMNS if name not in table]
+    if missing:
+        raise BenchError(f"the tone run lacks {', '.join(missing)}")
+    if not amplitude > 0:
+        raise BenchError("the RF tone needs a positive amplitude")
+    at = {}
+    for name in TONE_COLUMNS:
+        frequency = F_RF if name in ("pair_current", "m1_current") else F_IF
+        at[name] = abs(signals.tone(table["time"], table[name], frequency, TONE_START, TONE_LENGTH))
+    for name in TONE_COLUMNS:
+        if at[name] == 0:
+            raise BenchError(f"the tone run has no {name.replace('_', ' ')} at its frequency")
+    return {
+        "c1": at["if_current"] / at["pair_current"],
+        "c1_m1": at["if_current"] / at["m1_current"],
+        "gm_pair": at["pair_current"] / amplitude,
+        "gm_m1": at["m1_current"] / amplitude,
+        "if_current": at["if_current"] / amplitude,
+        "z_if": at["internal"] / at["if_current"],
+        "follower_gain": at["pins"] / at["internal"],
+    }
+
+
+def converted_current(lo):
+    """c1 referred to M1's channel current, M1's RF current per volt of available RF, and the pair's IF current per
+    volt, from tone_run."""
+    factors = tone_run(lo)
+    return factors["c1_m1"], factors["gm_m1"], factors["if_current"]
 
 
 def switch_noise(lo, current, crossing):

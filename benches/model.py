@@ -5,8 +5,8 @@ import pathlib
 import re
 import sys
 
-from benches.blockruns import (BenchError, ROOT, check_environment, converted_current, load_noise, m1_current,
-                               port_transconductance, run, settings, signals)
+from benches.blockruns import (BenchError, ROOT, check_environment, load_noise, m1_current, port_transconductance,
+                               run, settings, signals, tone_run)
 from benches.post import conversion
 from model import mixer
 
@@ -30,20 +30,24 @@ def main():
         lo = settings()
         current = m1_current(lo)
         gm_port = port_transconductance(lo)
-        c1, gm_tone, _ = converted_current(lo)
+        tone = tone_run(lo)
         z_pins, _, z_internal = load_noise(current)
-        model_db = mixer.conversion_gain_db(c1, gm_port, z_internal, z_pins / z_internal)
+        model_db = mixer.conversion_gain_db(tone["c1"], gm_port, z_internal, z_pins / z_internal)
 
         run("transistors", transistor_deck())
         transistor_db = conversion.figures(pathlib.Path(os.environ["SIGNOFF_DIR"]))["cvg_db"]
     except (BenchError, signals.MeasureError, ValueError, KeyError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    print(f"c1 = {c1:.5f}")
+    print(f"c1 = {tone['c1']:.5f}")
+    print(f"c1_m1 = {tone['c1_m1']:.5f}")
     print(f"gm_port_s = {gm_port:.5f}")
-    print(f"gm_port_tone_s = {gm_tone:.5f}")
+    print(f"gm_port_tone_s = {tone['gm_pair']:.5f}")
+    print(f"gm_m1_tone_s = {tone['gm_m1']:.5f}")
     print(f"z_if_ohm = {z_internal:.3f}")
+    print(f"z_if_tone_ohm = {tone['z_if']:.3f}")
     print(f"follower_gain = {z_pins / z_internal:.4f}")
+    print(f"follower_gain_tone = {tone['follower_gain']:.4f}")
     print(f"cvg_model_db = {model_db:.4f}")
     print(f"cvg_transistor_db = {transistor_db:.4f}")
     print(f"cvg_error_db = {model_db - transistor_db:.4f}")

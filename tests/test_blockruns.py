@@ -189,3 +189,52 @@ def test_gate_resistance_comes_from_the_top_and_holds_the_finger_geometry():
 def test_gate_resistance_refuses_a_top_without_exactly_one_readable_resistor(case):
     with pytest.raises(blockruns.BenchError, match="gate resistance"):
         blockruns.gate_resistance((CASES / case).read_text())
+
+
+def tone_table(end=40e-9):
+    times = np.arange(int(round(end / 1e-12)) + 1) * 1e-12
+    f_if, f_rf, f_lo = blockruns.F_IF, blockruns.F_RF, blockruns.F_LO
+    return {
+        "time": times,
+        "if_current": 3e-8 * np.cos(2 * math.pi * f_if * times + 0.3),
+        # the LO's own current is orthogonal to the RF over the window
+        "pair_current": 2e-3 + 6e-8 * np.cos(2 * math.pi * f_rf * times) + 1e-4 * np.cos(2 * math.pi * f_lo * times),
+        "m1_current": 2e-3 + 1.2e-7 * np.sin(2 * math.pi * f_rf * times + 0.5),
+        "internal": 6e-6 * np.cos(2 * math.pi * f_if * times + 0.3) + 0.02 * np.cos(2 * math.pi * f_lo * times),
+        "pins": -4.8e-6 * np.sin(2 * math.pi * f_if * times),
+    }
+
+
+def test_tone_factors_refer_c1_to_the_pair_and_take_each_ratio():
+    factors = blockruns.tone_factors(tone_table(), amplitude=1e-6)
+    expected = {"c1": 0.5, "c1_m1": 0.25, "gm_pair": 0.06, "gm_m1": 0.12, "if_current": 0.03, "z_if": 200.0,
+                "follower_gain": 0.8}
+    for name, number in expected.items():
+        assert factors[name] == pytest.approx(number, rel=2e-3), name
+
+
+def test_tone_factors_tell_the_pair_from_m1():
+    table = tone_table()
+    table["pair_current"], table["m1_current"] = table["m1_current"], table["pair_current"]
+    factors = blockruns.tone_factors(table, amplitude=1e-6)
+    assert factors["c1"] == pytest.approx(0.25, rel=2e-3)
+    assert factors["c1_m1"] == pytest.approx(0.5, rel=2e-3)
+
+
+@pytest.mark.parametrize("column", ["pins", "pair_current", "time"])
+def test_tone_factors_refuse_a_missing_column(column):
+    table = tone_table()
+    del table[column]
+    with pytest.raises(blockruns.BenchError, match="lacks"):
+        blockruns.tone_factors(table, amplitude=1e-6)
+
+
+def test_tone_factors_refuse_a_silent_column_or_a_short_run():
+    table = tone_table()
+    table["internal"] = np.zeros_like(table["time"])
+    with pytest.raises(blockruns.BenchError, match="no internal"):
+        blockruns.tone_factors(table, amplitude=1e-6)
+    with pytest.raises(blockruns.signals.MeasureError, match="outside the run"):
+        blockruns.tone_factors(tone_table(end=30e-9), amplitude=1e-6)
+    with pytest.raises(blockruns.BenchError, match="positive"):
+        blockruns.tone_factors(tone_table(), amplitude=0.0)
