@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""The model's conversion gain from block runs at the corner, against the transistors' in the conversion deck."""
+"""The model's conversion gain from block runs at the corner, against the transistors' in the conversion deck.
+
+Gm_port and Z_IF come from AC runs, c1 and A_f from the tone run. The tone run's own RF current and IF
+transimpedance are printed beside the AC figures, and the follower's AC gain beside the one in use.
+"""
 import os
 import pathlib
 import re
@@ -32,7 +36,7 @@ def main():
         gm_port = port_transconductance(lo)
         tone = tone_run(lo)
         z_pins, _, z_internal = load_noise(current)
-        model_db = mixer.conversion_gain_db(tone["c1"], gm_port, z_internal, z_pins / z_internal)
+        model_db = mixer.conversion_gain_db(tone["c1"], gm_port, z_internal, tone["follower_gain"])
 
         run("transistors", transistor_deck())
         transistor_db = conversion.figures(pathlib.Path(os.environ["SIGNOFF_DIR"]))["cvg_db"]
@@ -46,8 +50,8 @@ def main():
     print(f"gm_m1_tone_s = {tone['gm_m1']:.5f}")
     print(f"z_if_ohm = {z_internal:.3f}")
     print(f"z_if_tone_ohm = {tone['z_if']:.3f}")
-    print(f"follower_gain = {z_pins / z_internal:.4f}")
-    print(f"follower_gain_tone = {tone['follower_gain']:.4f}")
+    print(f"follower_gain = {tone['follower_gain']:.4f}")
+    print(f"follower_gain_ac = {z_pins / z_internal:.4f}")
     print(f"cvg_model_db = {model_db:.4f}")
     print(f"cvg_transistor_db = {transistor_db:.4f}")
     print(f"cvg_error_db = {model_db - transistor_db:.4f}")
