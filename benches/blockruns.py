@@ -438,8 +438,8 @@ def tone_factors(table, amplitude=TONE):
         frequency = F_RF if name in ("pair_current", "m1_current") else F_IF
         at[name] = abs(signals.tone(table["time"], table[name], frequency, TONE_START, TONE_LENGTH))
     for name in TONE_COLUMNS:
-        if at[name] == 0:
-            raise BenchError(f"the tone run has no {name.replace('_', ' ')} at its frequency")
+        if not at[name] > 0:
+            raise BenchError(f"the tone run has no {name.replace('_', ' ')} at its frequency, or one that is not finite")
     return {
         "c1": at["if_current"] / at["pair_current"],
         "c1_m1": at["if_current"] / at["m1_current"],

@@ -234,6 +234,10 @@ def test_tone_factors_refuse_a_silent_column_or_a_short_run():
     table["internal"] = np.zeros_like(table["time"])
     with pytest.raises(blockruns.BenchError, match="no internal"):
         blockruns.tone_factors(table, amplitude=1e-6)
+    table = tone_table()
+    table["pins"][30000] = np.nan
+    with pytest.raises(blockruns.BenchError, match="not finite"):
+        blockruns.tone_factors(table, amplitude=1e-6)
     with pytest.raises(blockruns.signals.MeasureError, match="outside the run"):
         blockruns.tone_factors(tone_table(end=30e-9), amplitude=1e-6)
     with pytest.raises(blockruns.BenchError, match="positive"):
