@@ -537,6 +537,15 @@ print m1_current
     return value(run("m1_current", body), "m1_current")
 
 
+def held_gates():
+    """The switch gates held by pf_lo_driver with its inputs at the rails, lo_p on."""
+    return """
+Vin_p in_p 0 0
+Vin_n in_n 0 {vdd}
+Xdrv in_p in_n lo_p lo_n vdd 0 pf_lo_driver
+""" + wires({"lo_p": "lo_p", "lo_n": "lo_n"})
+
+
 def port_transconductance(lo):
     """Gm_port at the RF: the current into the pair's drains per volt of available RF, from an AC run with one switch
     on.
@@ -545,11 +554,8 @@ def port_transconductance(lo):
     impedance lets the on switch's gate follow the tail through its Cgs, which raises the tail's RF swing and with it
     the Miller feedback through M1's Cgd that sets the input network's loss.
     """
-    body = front_end(lo) + f"""
-Vin_p in_p 0 0
-Vin_n in_n 0 {{vdd}}
-Xdrv in_p in_n lo_p lo_n vdd 0 pf_lo_driver
-{wires({"lo_p": "lo_p", "lo_n": "lo_n"})}.control
+    body = front_end(lo) + held_gates() + f"""
+.control
 ac lin 1 {F_RF} {F_RF}
 let gm_port = 2 * mag(i(Vsense_p))
 print gm_port

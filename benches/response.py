@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """The model's conversion gain against IF frequency and the front end's small-signal S11 against RF frequency.
 
-Both come from AC runs of the extracted front end with one switch on, and the conversion's c1 from an RF-tone run, so
-the curves are the model's, with parameters from block runs at the corner. The conversion bench's transistor
+Both come from AC runs of the extracted front end with one switch on and its gates held by pf_lo_driver, and the
+conversion's c1 and the followers' gain from an RF-tone run, so the curves are the model's, with parameters from
+block runs at the corner. The conversion bench's transistor
 points at 50 and 100 MHz, and its S11 with the LO running, are the figures that the specification judges.
 """
 import os
@@ -11,8 +12,8 @@ import sys
 
 import numpy as np
 
-from benches.blockruns import (BenchError, F_LO, check_environment, converted_current, front_end, load_drive,
-                               m1_current, run, settings)
+from benches.blockruns import (BenchError, F_LO, check_environment, front_end, held_gates, load_drive, m1_current,
+                               run, settings, tone_run)
 from measure import signals
 from model import mixer
 
@@ -23,9 +24,7 @@ BAND = (2.400e9, 2.4835e9)
 
 def rf_response(lo):
     """S11 and Gm_port over the RF grid, then at the band edges and midway (ngspice drops the end of a two-point grid)."""
-    body = front_end(lo) + f"""
-Vlo_p lo_p 0 {{vdd}}
-Vlo_n lo_n 0 0
+    body = front_end(lo) + held_gates() + f"""
 .control
 set wr_singlescale
 set wr_vecnames
@@ -59,31 +58,32 @@ wrdata rf_band.txt port_real port_imag drain_real drain_imag
 
 
 def if_response(current):
-    """The load's differential transimpedance to the pins over the IF grid."""
+    """The load's differential transimpedance to the IF nodes over the IF grid."""
     body = load_drive(current) + f"""
 .control
 set wr_singlescale
 set wr_vecnames
 ac lin {IF_POINTS} {IF_START} {IF_STOP}
-let z_pins = mag(v(ifp) - v(ifn))
-wrdata if_grid.txt z_pins
+let z_internal = mag(v(ifp_int) - v(ifn_int))
+wrdata if_grid.txt z_internal
 .endc
 """
     run("if_response", body)
     table = signals.read_table(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "if_grid.txt")
-    return table["frequency"], table["z_pins"]
+    return table["frequency"], table["z_internal"]
 
 
 def main():
     try:
         check_environment()
         lo = settings()
-        c1, _, _ = converted_current(lo)
+        tone = tone_run(lo)
         (rf, s11, gm_port), (_, s11_band, _) = rf_response(lo)
         current = m1_current(lo)
-        f_if, z_pins = if_response(current)
+        f_if, z_internal = if_response(current)
         gm_at_if = np.interp(F_LO - f_if, rf, gm_port)
-        cvg = np.array([mixer.conversion_gain_db(c1, gm, z, 1.0) for gm, z in zip(gm_at_if, z_pins)])
+        cvg = np.array([mixer.conversion_gain_db(tone["c1"], gm, z, tone["follower_gain"])
+                        for gm, z in zip(gm_at_if, z_internal)])
     except (BenchError, signals.MeasureError, ValueError, KeyError, OSError) as error:
         print(f"response: {error}", file=sys.stderr)
         return 1
@@ -91,8 +91,8 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     np.savetxt(folder / "response_rf.csv", np.column_stack([rf, s11, gm_port]), delimiter=",",
                header="frequency_hz,s11_db,gm_port_s", comments="")
-    np.savetxt(folder / "response_if.csv", np.column_stack([f_if, z_pins, cvg]), delimiter=",",
-               header="if_hz,z_pins_ohm,cvg_model_db", comments="")
+    np.savetxt(folder / "response_if.csv", np.column_stack([f_if, z_internal, cvg]), delimiter=",",
+               header="if_hz,z_if_ohm,cvg_model_db", comments="")
 
     def at(frequency):
         return float(np.interp(frequency, f_if, cvg))
@@ -105,7 +105,8 @@ def main():
     print(f"s11_ac_band_low_db = {float(s11_band[0]):.4f}")
     print(f"s11_ac_band_high_db = {float(s11_band[-1]):.4f}")
     print(f"s11_ac_best_mhz = {float(rf[int(np.argmin(s11))]) / 1e6:.1f}")
-    print("note: model curves with parameters from AC and tone runs of the extracted front end, one switch on")
+    print("note: model curves with parameters from AC and tone runs of the extracted front end, one switch on through "
+          "pf_lo_driver")
     return 0
 
 
