@@ -148,6 +148,24 @@ Density checks that could not fail
    V^2/Hz passed whatever the value, in tests of the noise estimate and of the fold. Every density comparison now sets
    abs=0.
 
+Gm_port with the switch gates held by ideal sources
+   The model bench read 0.28 to 0.55 dB low at tt and the ss corners of the redrawn core (-0.515 dB at ss_hot). The
+   AC run that gives Gm_port held the switch gates with voltage sources, so the on gate could not follow the tail,
+   while in the mixer pf_lo_driver's output impedance lets it follow at 0.93 V a volt. That raises the tail's RF
+   swing and the Miller feedback through M1's Cgd, which sets the input network's loss. The gates are now held
+   through pf_lo_driver with its inputs at the rails.
+
+Tail loss counted twice
+   c1 was referred to M1's RF channel current while Gm_port is read at the pair's drains, after the tail's
+   capacitance has taken its share, so that share counted twice (-0.06 to +0.04 dB). c1 now refers the pair's IF
+   current to the RF current in the pair's own channels.
+
+Follower gain from an AC run
+   The followers' square law mixes the LO ripple at their gates with the RF there into the same IF, which lowers
+   their gain by 0.6 to 1.0%. An AC run misses it, so the model read 0.06 to 0.09 dB high. The followers' gain is
+   now read from the tone run. Replaying the pair's drain currents into the load alone showed it: the whole currents
+   gave the tone run's gain, and with the bands at k f_LO +- f_IF taken out the AC gain came back.
+
 Layout
 ------
 
