@@ -215,3 +215,156 @@ Changes after the first build
        The wire estimates of the drawn cells moved to the nets between cells in the top.
      - Row ``replica_tracking`` of the transconductor's analog configuration (M1 over replica within 2% of 17.5,
        resistance extracted). Every row of the main configuration simulates the split.
+
+Review of the LO chain's noise
+------------------------------
+
+The landed design, with the drawn core extracted, was reviewed against a time-domain noise run of the whole mixer at
+tt, made outside the project, with seeded noise on one group of devices at a time. The NF estimate then read 8.60 dB
+at tt, and the LO input stages took 0.41 of its IF output noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R3-1
+     - serious
+     - The time-domain run gave 0.40 of the estimate's LO input term (first stage 0.29), 0.85 of the driver's term
+       and 1.00 of the source's fold, so the estimate read about 1.3 dB high. Each stage's noise was taken as white
+       at its f_LO density from a chain held at one high-gain DC point, and the pair was weighted by its peak gm
+       squared times the both-on share.
+     - Each LO noise source now enters through a periodic weight g(t) v_gate'(t) / s(t), with g(t) the pair's
+       differential transconductance in the running transient, folded through its own spectrum at the IF and at
+       every sideband k f_LO +- f_IF up to the 15th harmonic, so its low-frequency part counts through the weight's
+       mean. The first stage's spectrum comes from .noise with its own loop closed. The switching stages and the
+       driver take their own devices' noise current over each edge, whose charge over the edge's span moves the edge.
+       The circuit was changed too: the first stage is four times wider behind a 1.9 pF coupling capacitor and an
+       11 kohm feedback resistor. TDRESULT
+     - Tests of known answers in ``tests/test_noise.py`` (a white spectrum gives the old form, a 1/f^2 spectrum its
+       closed form, swapped phases change nothing, a factor of 2 in the window is caught, garbled input fails).
+       Bench ``noise`` at every corner prints the estimate (rows ``noise_figure``, ``noise_target_typical``,
+       ``noise_target``), the old form beside it (``nf_ssb_white_db``), each stage's share and ``share_lo_chain``
+       (row ``lo_chain_share``). ``make tdnoise`` runs the time-domain check at tt and records it. NFFIGURES
+   * - R3-2
+     - moderate
+     - The lo_edges row drove pf_lo_driver from an inv_8 with an ideal 50% pulse, so it read 48 ps at tt and 60 ps
+       at ss_cold, where the real chain gives 58 to 68 ps and 75 to 91 ps.
+     - The bench drives the drawn driver from the two ``pf_lo_input`` cells (schematics) with the bench LO, 0.4 V a
+       side behind 50 ohm, and loads the gates with the pair and the top's wire estimates.
+     - Rows ``lo_edge_typical`` and ``lo_edge_slow`` of the driver's analog configuration. EDGEFIGURES
+   * - R3-3
+     - moderate
+     - M1's gate resistance was in no row. By the finger geometry it is near 3 ohm, and in series with the 50 ohm
+       source it adds 0.25 to 0.8 dB of NF and moves S11.
+     - A lumped resistor ``R_gate`` from the finger geometry, R_sheet W / (12 L) along each finger plus half of one
+       end's access over the 35 fingers, with the kit's poly sheet and contact resistances at the corner: 5.1 ohm at
+       typical, 6.1 ohm with high res and 4.2 ohm with low. It stands in the top between the gate coil and the
+       cell's gate port, beside the wire estimates, because an ideal element inside the drawn cell fails LVS and the
+       capacitance-only extraction that every row simulates would drop it. The block runs read it from the top.
+       pf_transconductor was redrawn (tail straps pulled back from the gate bars, the gate's met2 on the source side
+       only, tail and source bands 0.8 um apart), which recovered 0.20 dB of Gm_port, and the coils were tuned once
+       more on the extracted core at tt with the LO running: Lg 17.5 to 18 nH, Ls 0.3 to 0.15 nH.
+     - Rows ``input_match``, ``match_target`` (S11 at most -15 dB), ``conversion_gain``, ``gain_target_typical``
+       and ``gain_target`` (bench ``conversion``) and every noise row, since the front end of the block runs reads
+       the resistor. Tests of ``gate_resistance`` in ``tests/test_blockruns.py``. GATEFIGURES
+   * - R3-4
+     - moderate
+     - The calibration raises done with nothing to calibrate: with the LO at 0.1 V a side at ss_cold, done rises at
+       code 0, with IREF open at code +10, and a raw offset beyond the trim range ends at code 31 with no flag.
+     - Not built yet. A status output of ``pf_cal`` that tells a saturated code, and checks that the LO toggles and
+       the bias is present before the search starts, come with the calibration modes. Until then the item stands in
+       ``signoff/pending``.
+     - None yet.
+   * - R3-5
+     - moderate
+     - The crossing sweep with its configuration missing exited 0 and overwrote its record with 42 failed rows, the
+       operating sweep overwrote its record the same way, both raised a traceback without ``signoff`` on the path,
+       the system post-processor took CVG from a fixed 1 mV, and ``model/rtl_include.py`` raised a traceback on a
+       number written as a string and took a full scale that contradicts the bit weights.
+     - The sweeps (``make crossings``, ``make operating``, ``make linearity``) check their tools and configurations
+       first and fail with one line, and write their record only when a run printed a figure. The system
+       post-processor reads the RF amplitude from the run and refuses a run whose RF or LO is not a tone at the
+       frequency that its figures assume. The include refuses a number written as a string and a full scale more
+       than 5% from the sum of the bit weights.
+     - ``tests/test_sweeps.py``, ``tests/test_system_post.py`` (30 mV of RF reads the same gain as 1 mV, a shifted
+       LO or RF fails) and ``tests/test_offset.py``.
+   * - R3-6
+     - moderate
+     - A clean-clone CI run on a loaded 8-core machine ended SIGNOFF FAIL because the system bench passed its
+       10-minute limit, while it takes 144 s alone.
+     - Each bench's ``minutes`` is at least six times its unloaded run time, taken as the CPU time of one run at its
+       slowest corner: system 20 (174 s at ff_cold), system_late_lo 21 (189 s), noise 15, linearity 9,
+       offset_model 8, model 5, response 4, conversion and lo_level 3, power, lo_start and lo_loop 2.
+     - The ``minutes`` of each bench in ``signoff/puck_fold.toml``.
+   * - R3-7
+     - minor
+     - pair_balance held both gates at vdd - 0.5 V while the gates cross at 1.68 V at tt. Two comments of
+       ``pf_lo_input`` were wrong. pf_bias XM2 sat 80 mV above its saturation voltage at ss_cold, and the
+       comparator's tail carried 88.6 uA.
+     - pair_balance holds the gates at vdd - 0.1 V, where the running chain's gates cross (0.08 to 0.12 V below vdd
+       over the corners). The comments were rewritten with the resized cell. The vbp diode XM3 is a low-threshold
+       pfet at L = 2 um, which leaves XM2 0.5 V above its saturation voltage at ss_cold, and the comparator's tail
+       follows it at L = 2 um: 100 uA at tt and 95 uA at ss_cold in an operating point with the IF pins near 0.58 V.
+     - Rows ``lo_cap_balance`` and ``if_cap_balance`` of the pair's analog configuration (0.14% and 0.04% at tt at
+       the new bias), and every row through the comparator (bench ``system``).
+   * - R3-8
+     - minor
+     - The datasheet gave power at tt only, while ff_cold at 1.98 V drew 13.5 mW. It gave no IF pin DC level, no
+       IREF range and no RF input maximum, and its DAC LSB at tt (1.63 mV) differed from the system bench's step of
+       1.83 mV a code.
+     - The datasheet gives power and the IF pins' DC level at every corner (reported rows ``power_corners`` and
+       ``if_pin_level``), the IREF range that was run, the largest RF input, and both LSB figures with their cause:
+       the model's block run holds both switches on, which loads the IF nodes differentially, while with the LO
+       running each drain sees one switch most of the period (1.62 mV both on, 1.93 and 1.97 mV with one switch on,
+       schematic operating points at tt).
+     - The datasheet's operating conditions and electrical characteristics, from the CI run named there.
+
+Review of the bled-pair revision
+--------------------------------
+
+A first revision of the plan put a pfet current source at the tail, so that the switches would carry a third of
+M1's current and the LO chain's noise would fall with the square of that current. A reviewer with only the
+specification, the plan and the landed netlists found four faults, and the revision was not built. The quieter
+first LO stage above took its place.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B-1
+     - serious
+     - The bleeder carries no RF current, so the pair carries the switch current plus the RF current, which cannot go
+       below zero. At -22 dBm the RF current peaks at 2.77 mA against 0.75 to 1.0 mA of switch current, so the pair
+       clips from about -32 dBm and the input 1 dB compression falls to about -28.5 dBm.
+     - No bleeder was built.
+     - Not built, so no run. The landed pair carries M1's whole current.
+   * - B-2
+     - serious
+     - With a third of the current a fully-on switch's gm falls from about 15 to 5 mS, the tail impedance triples,
+       100 fF of bleeder loses 1.7 dB of RF current, and the tail gain on M1's Cgd rises from about 1.8 to 4.6, which
+       costs 2.3 to 2.9 dB of Gm_port after retuning.
+     - No bleeder was built.
+     - Not built, so no run.
+   * - B-3
+     - serious
+     - The smaller driver's jitter rises about three times, so its term falls only with the current. With the losses
+       of B-2 the NF comes to about 7.7 dB at tt, above the 6.8 dB that the revision promised, and about 10 dB at
+       ss_hot.
+     - The first LO stage's timing noise is cut directly (row R3-1).
+     - Not built, so no run. Bench ``noise`` covers the stage that was changed instead.
+   * - B-4
+     - serious
+     - M1's current runs from 2.18 to 2.93 mA over the corners while IREF is fixed, so a mirrored bleed of 1.64 mA is
+       56 to 75% of it, outside the 60 to 70% window, and the IF drop at ff_cold reaches 0.55 V against 0.45 V.
+     - No bleeder was built.
+     - Not built, so no run.
