@@ -481,7 +481,7 @@ def draw_switch_pair(cell):
 # lo driver
 
 DRIVER_HALF_WIDTH = 4.3
-DRIVER_HEIGHT = 11.1
+DRIVER_HEIGHT = 11.35
 DRIVER_RAIL = 1.2
 
 # rows, bottom to top
@@ -490,9 +490,11 @@ DRIVER_NFET_W = 2.5
 DRIVER_GATE_BAR = (4.35, 4.68)
 DRIVER_WELL_Y = 4.85
 DRIVER_PFET_Y = 5.1
-DRIVER_PFET_W = 4.5
+DRIVER_PFET_W = 4.75
 
-# left phase, with the nfet under the two middle pfet fingers
+# left phase, with the nfet fingers centred under the pfet's
+DRIVER_PFET_FINGERS = 4
+DRIVER_NFET_FINGERS = 4
 DRIVER_PFET_X = -2.69
 DRIVER_FINGER_PITCH = 0.48
 DRIVER_OUTPUT_BAR = (-4.19, -3.19)
@@ -504,33 +506,42 @@ def driver_drain_vias(cell, x0, y0, x1, y1):
     cuts(cell, "via1", x0 + 0.055, y0 + 0.085, x1 - 0.055, y1 - 0.085)
 
 
+def driver_strips(fingers, output, source):
+    """Diffusion strips of a row whose fingers share one gate, source and output alternating from the left."""
+    return [source if index % 2 == 0 else output for index in range(fingers + 1)]
+
+
 def driver_draw_phase(cell, gate, output):
-    pfet = Row(cell, "p", DRIVER_PFET_X, DRIVER_PFET_Y, DRIVER_PFET_W, [gate] * 4, ["vdd", output, "vdd", output, "vdd"])
-    nfet = Row(cell, "n", DRIVER_PFET_X + DRIVER_FINGER_PITCH, DRIVER_NFET_Y, DRIVER_NFET_W, [gate] * 2, ["vss", output, "vss"])
+    nfet_x = DRIVER_PFET_X + DRIVER_FINGER_PITCH * (DRIVER_PFET_FINGERS - DRIVER_NFET_FINGERS) / 2
+    pfet = Row(cell, "p", DRIVER_PFET_X, DRIVER_PFET_Y, DRIVER_PFET_W, [gate] * DRIVER_PFET_FINGERS,
+               driver_strips(DRIVER_PFET_FINGERS, output, "vdd"))
+    nfet = Row(cell, "n", nfet_x, DRIVER_NFET_Y, DRIVER_NFET_W, [gate] * DRIVER_NFET_FINGERS,
+               driver_strips(DRIVER_NFET_FINGERS, output, "vss"))
 
     # gates and their contact bar
     pfet.gates(DRIVER_GATE_BAR[0] + 0.1, DRIVER_PFET_Y + DRIVER_PFET_W + 0.13)
     nfet.gates(DRIVER_NFET_Y - 0.13, DRIVER_GATE_BAR[1] - 0.1)
-    bar_left = pfet.gate_x[0] - 0.075
-    bar_right = pfet.gate_x[-1] + 0.075
+    bar_left = min(pfet.gate_x[0], nfet.gate_x[0]) - 0.075
+    bar_right = max(pfet.gate_x[-1], nfet.gate_x[-1]) + 0.075
     poly_contact(cell, bar_left, DRIVER_GATE_BAR[0], bar_right, DRIVER_GATE_BAR[1])
     li_to_met1(cell, bar_left, DRIVER_GATE_BAR[0], bar_right, DRIVER_GATE_BAR[1])
     box(cell, "met1", bar_left, DRIVER_GATE_BAR[0], DRIVER_INPUT_END, DRIVER_GATE_BAR[1])
 
     # sources to the rails
-    for index in (0, 2, 4):
+    for index in range(0, DRIVER_PFET_FINGERS + 1, 2):
         x0, _, x1, y1 = pfet.strip(index)
         box(cell, "met1", x0, y1 - 0.1, x1, DRIVER_HEIGHT - DRIVER_RAIL + 0.1)
-    for index in (0, 2):
+    for index in range(0, DRIVER_NFET_FINGERS + 1, 2):
         x0, y0, x1, _ = nfet.strip(index)
         box(cell, "met1", x0, DRIVER_RAIL - 0.1, x1, y0 + 0.1)
 
     # drains on one met2 plate
-    for index in (1, 3):
-        driver_drain_vias(cell, *pfet.strip(index))
-    driver_drain_vias(cell, *nfet.strip(1))
-    plate_left = pfet.strip(1)[0]
-    plate_right = pfet.strip(3)[2]
+    drains = [(row, index) for row, fingers in ((pfet, DRIVER_PFET_FINGERS), (nfet, DRIVER_NFET_FINGERS))
+              for index in range(1, fingers + 1, 2)]
+    for row, index in drains:
+        driver_drain_vias(cell, *row.strip(index))
+    plate_left = min(row.strip(index)[0] for row, index in drains)
+    plate_right = max(row.strip(index)[2] for row, index in drains)
     box(cell, "met2", plate_left, DRIVER_NFET_Y, plate_right, DRIVER_PFET_Y + DRIVER_PFET_W)
     box(cell, "met2", DRIVER_OUTPUT_BAR[0], DRIVER_PFET_Y, plate_right, DRIVER_PFET_Y + DRIVER_PFET_W)
     box(cell, "met2", DRIVER_OUTPUT_BAR[0], 0, DRIVER_OUTPUT_BAR[1], DRIVER_HEIGHT)
