@@ -90,6 +90,18 @@ Conversion gain at tt after the wider first stage
    so the skew was kept. A 60 ns settle in place of 20 ns halved the loss, so part of it is still settling in the
    conversion deck's window.
 
+A faster driver thinned the overlap
+   The driver's nfet doubled to 10 um, with the out stage at n 10 um and p 6 um and a mid stage of n 3 um and
+   p 6 um, narrowed the both-on window as intended, but the least sum of the switches' currents fell to 0.53 of M1's
+   at ss_cold. A mid stage of n 3.75 um and p 7.5 um gave 0.59 at ss_cold and 0.53 at tt, a driver pfet of 20 um
+   then restored tt and raised the LO share at ss_cold to 0.145, and the driver pfet is now 19 um.
+
+The drawn driver over the power target
+   That version, with the first stage still three times its old width, drew 12.16 mW at tt, over the 12 mW target:
+   the drawn driver and the wider mid stage cost about 0.6 mW more than the schematic estimate. Putting the mid stage
+   back to n 3 um and p 6 um saved only 0.26 mW and cut CVG at tt to 23.48 dB. The first stage now pays for the
+   rest at 13.5 um and 27 um behind 1.08 pF (11.88 mW at tt).
+
 IF path and trim
 ----------------
 
