@@ -145,28 +145,32 @@ Longer runs outside CI, each of which writes its own record and leaves it unchan
 The core is drawn by one gdstk script, `layout/core.py` (`make layout`), which writes `build/gds/CELL.gds` for
 pf_transconductor, pf_switch_pair and pf_lo_driver. GDS is not committed. The transconductor is one row of 4 um
 fingers: a dummy, 18 fingers of M1, the two fingers of the replica between diffusion breaks, 17 fingers of M1 and a
-dummy, with every gate contacted at both ends and the source and tail on met2 bands doubled on met3. The replica's
-drain switch sits above it. The DC block, the gate feed, the level shift and the mirrors of the transconductor's bias
-are in the undrawn cell pf_gm_bias (design review row A-1). The switch pair is one diffusion of eight finger pairs in
-the order A B B A A B B A with a dummy at each end, lo_p's gate bus above and lo_n's below as mirror images, and the
-drain and tail bands placed symmetrically about the diffusion's centre line. The driver's two phases are mirror
-images about the cell's centre.
+dummy, with every gate contacted at both ends. The source and the tail run on met2 bands doubled on met3, 0.8 um
+apart. The tail's met1 straps stop 0.6 um short of the gate bars, and the gate's met2 runs along the source side
+only, because the gate-to-tail coupling sets most of what extraction costs in Gm_port. The replica's drain switch
+sits above the row. The DC block, the gate feed, the level shift and the mirrors of the transconductor's bias are in
+the undrawn cell pf_gm_bias (design review row A-1). The switch pair is one diffusion of eight finger pairs in the
+order A B B A A B B A with a dummy at each end, lo_p's gate bus above and lo_n's below as mirror images, and the
+drain and tail bands placed symmetrically about the diffusion's centre line. The driver has four nfet and four pfet
+fingers in each phase, the nfet centred under the pfet, and its two phases are mirror images about the cell's
+centre.
+
+M1's distributed gate resistance is not in the capacitance-only extraction, and an ideal resistor inside the drawn
+cell would fail LVS. It stands in the top as the lumped resistor `R_gate` between the gate coil and the cell's gate
+port, beside the wire estimates: R_sheet W / (12 L) along each finger plus half of one end's access, over the 35
+fingers, with the kit's poly sheet and contact resistances at the corner (5.1 ohm at typical, 6.1 ohm with high res,
+4.2 ohm with low). Magic's resistive extraction reads 9.9 ohm at the gate port because it lumps each half-finger.
 
 Each drawn cell has a configuration of kind analog with DRC, LVS, extraction and one row on the cell alone:
 
 | configuration | row | limit | corners |
 |---|---|---|---|
 | `signoff/pf_transconductor.toml` | M1's current over the replica's, less 17.5, resistance extracted | within 2% | tt, ss_cold, ff_cold |
-| `signoff/pf_switch_pair.toml` | lo_p against lo_n gate capacitance, ifp_int against ifn_int drain capacitance | within 1% each | tt, ss_cold, ff_cold |
-| `signoff/pf_lo_driver.toml` | 10-90% edge at the drawn switch gates | 100 ps (tt, ff_cold), 150 ps (ss_cold) | tt, ss_cold, ff_cold |
+| `signoff/pf_switch_pair.toml` | lo_p against lo_n gate capacitance, ifp_int against ifn_int drain capacitance, gates where the running chain's gates cross | within 1% each | tt, ss_cold, ff_cold |
+| `signoff/pf_lo_driver.toml` | 10-90% edge at the drawn switch gates, driven by the two pf_lo_input cells from the bench LO | 100 ps (tt, ff_cold), 150 ps (ss_cold) | tt, ss_cold, ff_cold |
 
-Figures from the working runs of these configurations on the extracted cells: the replica ratio error is +0.35%
-(tt), +0.29% (ss_cold) and +0.54% (ff_cold); the gate capacitance difference is 0.14% and the drain difference
-0.04% (tt); the edge is 48.4 ps at tt, 59.9 ps at ss_cold and 36.9 ps at ff_cold. The switch pair's configuration
-holds the planted layout fault, a finger pair of lo_p drawn with its gate heads on the lo_n side, which LVS catches.
-M1's gate resistance is not in the capacitance-only extraction of the main configuration. Magic's resistive
-extraction of the transconductor reads 9.9 ohm at the gate port, but it lumps each finger's poly, so the distributed
-value is lower. It is not simulated in any row.
+LAYOUTFIGURES The switch pair's configuration holds the planted layout fault, a finger pair of lo_p drawn with its
+gate heads on the lo_n side, which LVS catches.
 
 ## Layout of the project
 
