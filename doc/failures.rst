@@ -178,6 +178,25 @@ Follower gain from an AC run
    now read from the tone run. Replaying the pair's drain currents into the load alone showed it: the whole currents
    gave the tone run's gain, and with the bands at k f_LO +- f_IF taken out the AC gain came back.
 
+Edge spans that ended too early
+   Against the time-domain noise run at tt (``make tdnoise``, on the chain before its last resizing), the edge model
+   read the mid, out and driver terms 2.7, 2.4 and 3.6 times low. Runs that inject a group's noise in one window of
+   each edge at a time showed why: the mid stage's noise after its own output's pass moved the chain as much as the
+   noise inside its span. A stage's noise charge keeps moving the next stage's edge until that stage's output passes,
+   the pair converts gate charge until its both-on window closes, and a stage's output is free to move from where its
+   input turns the pulling device on. The span now runs from that threshold to the next node's pass, and for the last
+   stage and the driver to where g(t) falls to a tenth of its peak. The mid and out stages then read 1.00 and 1.22 of
+   the time-domain run.
+
+Driver and first stage still low against the time-domain run
+   After those corrections the driver's term read 2.6 times and the first stage's 3.3 times below the time-domain
+   run at tt. Most of the driver's noise enters in the 40 ps before its input passes mid-swing, while the pulling
+   device already conducts and the output still sits at its rail, which the threshold start recovers only in part.
+   The first stage's time-domain density rises below 40 MHz, which points at its self-bias loop: .noise holds the
+   stage at its trip point, where the loop suppresses the stage's own noise far more than while the LO swings it
+   from rail to rail. Neither has been mended, so the estimate's LO terms are known to be low (see the datasheet's
+   noise section).
+
 Layout
 ------
 
