@@ -3,7 +3,7 @@ LINEARITY_OUT ?= build/linearity
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout test test-python test-rtl signoff system ci gmid clean crossings operating plots linearity
+.PHONY: all rtl layout test test-python test-rtl signoff system ci gmid clean crossings operating plots linearity tdnoise
 
 all: rtl layout
 
@@ -65,3 +65,7 @@ plots:
 # two-tone IIP3, compression and blocking on the whole mixer at tt beside the model, outside CI; writes linearity/results.md
 linearity: layout
 	$(PYTHON) -m linearity.run $(LINEARITY_OUT)
+
+# the LO chain's noise groups in seeded transients of the whole mixer at tt beside the NF estimate, outside CI; writes tdnoise/results.md
+tdnoise: rtl layout
+	$(PYTHON) -m tdnoise.run

@@ -23,6 +23,7 @@ STEP = 0.5e-12
 SETTLE, PERIODS = 12e-9, 10
 TONE, TONE_START, TONE_LENGTH = 1e-3, 20e-9, 20e-9
 SLOPE_PERIODS = 4
+THERMAL = ":thermal"
 LO_SIDES = {"p": ("xlip", "buf_p", "lo_p"), "n": ("xlin", "buf_n", "lo_n")}
 
 
@@ -554,10 +555,10 @@ def lo_input_stages():
     raise BenchError("pf_lo_input: the chain from the gate does not reach the output")
 
 
-def own_parts(parts, total, node, devices):
+def own_parts(parts, total, node, devices, flicker=True):
     """The output noise density (V^2/Hz) at a node that the named devices make, from per-device parts (V/sqrt(Hz))
     by vector name and their total. A device's part is summed once, not again with its components, and the parts
-    must add to the total."""
+    must add to the total. Without flicker, the devices' 1/f components are taken off."""
     if total is None or not parts:
         raise BenchError(f"no per-device noise at {node}")
     names = set(parts)
@@ -568,6 +569,10 @@ def own_parts(parts, total, node, devices):
     if not mine:
         raise BenchError(f"{', '.join(devices)} make no noise at {node}")
     own = np.sum(mine, axis=0)
+    if not flicker:
+        own = own - sum((np.asarray(number, dtype=float) ** 2 for name, number in parts.items()
+                         if name.endswith("1overf") and any(f".{device}." in name for device in devices)),
+                        np.zeros_like(own))
     summed = np.sum([number ** 2 for number in whole.values()], axis=0)
     ratio = summed / np.asarray(total, dtype=float) ** 2
     if not np.all((ratio > 0.98) & (ratio < 1.02)):
@@ -586,14 +591,14 @@ def own_noise(log, node, devices):
                            None if total is None else float(total), node, devices))
 
 
-def own_spectrum(table, node, devices, frequencies):
+def own_spectrum(table, node, devices, frequencies, flicker=True):
     """The own output noise density over a sweep, from a wrdata table of every noise vector of the run."""
     if "frequency" not in table or len(table["frequency"]) != len(frequencies) or \
             np.max(np.abs(table["frequency"] - frequencies)) > 1e3:
         raise BenchError(f"the noise sweep at {node} is not on the sidebands")
     parts = {name: values for name, values in table.items()
              if name.startswith("onoise") and name != "onoise_spectrum"}
-    return own_parts(parts, table.get("onoise_spectrum"), node, devices)
+    return own_parts(parts, table.get("onoise_spectrum"), node, devices, flicker)
 
 
 def stage_node(side, net, last):
@@ -746,8 +751,8 @@ def chain_spectra(name, current, pins, points, outputs):
 
     pins: node by label. points: the held values by label, one dict for each operating point. outputs: (key, target,
     devices) for each spectrum, where the target is a node, whose noise voltage is taken, or a pin's label, whose
-    noise current is taken (A^2/Hz). Returns for each point a dict of spectra by key and the DC currents (A) that
-    the pins carry into their nodes, by label.
+    noise current is taken (A^2/Hz). Returns for each point a dict of spectra by key, each also without the
+    devices' flicker noise under key + THERMAL, and the DC currents (A) that the pins carry into their nodes, by label.
     """
     labels = list(pins)
     holds = [f"Vpin{index} {pins[label]} 0 dc 0.9\nHpin{index} pin{index} 0 Vpin{index} -1"
@@ -794,6 +799,7 @@ set wr_vecnames
     for number, key, half, path, devices, frequencies in files:
         table = signals.read_table(folder / path)
         found[(number, key, half)] = own_spectrum(table, key, devices, frequencies)
+        found[(number, key + THERMAL, half)] = own_spectrum(table, key, devices, frequencies, flicker=False)
     sections = re.split(r"^point (\d+)\s*$", log, flags=re.M)
     printed = {int(sections[i]): sections[i + 1] for i in range(1, len(sections) - 1, 2)}
     results = []
@@ -801,18 +807,37 @@ set wr_vecnames
         if labels and number not in printed:
             raise BenchError(f"{name}: no operating point {number}")
         currents = {label: value(printed[number], f"v(pin{index})") for index, label in enumerate(labels)}
-        spectra = {key: sideband_spectrum(found[(number, key, 0)], found[(number, key, 1)]) for key, _, _ in outputs}
+        spectra = {name: sideband_spectrum(found[(number, name, 0)], found[(number, name, 1)])
+                   for key, _, _ in outputs for name in (key, key + THERMAL)}
         results.append((spectra, currents))
     return results
 
 
-def edge_windows(times, source, source_level, output, output_level, periods, count):
-    """The span over which an inverting stage's own devices set each of its output edges, from the source's pass
-    through its level (the stage's trip point) to the output's pass through its own, with the output's slope there
-    and count instants over the span, each as the source's and the output's value, the last at the output's pass.
+def level_passes(times, values, level, sense=None):
+    """Times at which a trace passes a level, rising (+1), falling (-1) or either (None), by linear interpolation."""
+    values = np.asarray(values, dtype=float)
+    above = values > level
+    found = np.nonzero(above[1:] != above[:-1])[0]
+    if sense is not None:
+        found = found[above[found + 1] == (sense > 0)]
+    return times[found] + (level - values[found]) / (values[found + 1] - values[found]) * (times[found + 1] - times[found])
 
-    Returns {+1: (span, slope, [(source, output), ..]), -1: ..} by the output edge's direction, each the mean over
-    the window's edges, the instants taken from the edge nearest the window's middle.
+
+def edge_windows(times, source, source_level, output, output_level, periods, count, following=None,
+                 following_level=None, following_sense=None):
+    """The span over which an inverting stage's own devices set each of its output edges, from the source's pass
+    through its level (the stage's trip point) to the output's pass through its own, with the output's slope there,
+    count instants over the span, each as the source's and the output's value, and the two values at the output's
+    pass.
+
+    With a following trace the span runs on to that trace's next pass through its level (in the direction given,
+    or either), because until then the next stage is still switching and takes in any charge that the stage's noise
+    has put on its output. The next stage is the following stage's output, or for the last stage and the driver the
+    pair itself, whose differential transconductance g(t) falls through a tenth of its peak where its both-on
+    window ends.
+
+    Returns {+1: (span, slope, [(source, output), ..], (source, output)), -1: ..} by the output edge's direction, each
+    the mean over the window's edges, the instants taken from the edge nearest the window's middle.
     """
     step = (times[-1] - times[0]) / (len(times) - 1)
 
@@ -824,15 +849,24 @@ def edge_windows(times, source, source_level, output, output_level, periods, cou
             result.extend((time, sense, (values[index + 1] - values[index]) / step) for time, index in zip(at, found))
         return result
 
+    if (following is None) != (following_level is None):
+        raise BenchError("a following node needs its level, and a level its node")
     inputs = crossings(source, source_level)
+    nexts = (level_passes(times, following, following_level, following_sense) if following is not None else None)
     found = {}
     for end, sense, slope in crossings(output, output_level):
         earlier = [time for time, direction, _ in inputs if direction == -sense and time < end]
+        stop = end
+        if nexts is not None:
+            later = [time for time in nexts if time > end]
+            if not later:
+                continue
+            stop = min(later)
         if earlier:
-            span = end - max(earlier)
+            span = stop - max(earlier)
             if span > 0.5 / F_LO:
-                raise BenchError(f"an output edge comes {span * 1e12:.1f} ps after its input edge, over half a period")
-            found.setdefault(sense, []).append((end, span, slope))
+                raise BenchError(f"an edge's span runs {span * 1e12:.1f} ps from its input edge, over half a period")
+            found.setdefault(sense, []).append((end, span, slope, stop - end))
     middle = (times[0] + times[-1]) / 2
     windows = {}
     for sense in (1, -1):
@@ -841,10 +875,13 @@ def edge_windows(times, source, source_level, output, output_level, periods, cou
         edges = found[sense]
         span = float(np.mean([edge[1] for edge in edges]))
         slope = float(np.mean([edge[2] for edge in edges]))
+        late = float(np.mean([edge[3] for edge in edges]))
         end = min(edges, key=lambda edge: abs(edge[0] - middle))[0]
-        instants = end - span + span * np.arange(1, count + 1) / count
+        instants = end + late - span + span * np.arange(1, count + 1) / count
         values = list(zip(periodic_value(times, source, instants), periodic_value(times, output, instants)))
-        windows[sense] = (span, slope, [(float(a), float(b)) for a, b in values])
+        at_pass = (float(periodic_value(times, source, np.array([end]))[0]),
+                   float(periodic_value(times, output, np.array([end]))[0]))
+        windows[sense] = (span, slope, [(float(a), float(b)) for a, b in values], at_pass)
     return windows
 
 

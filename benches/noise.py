@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from benches.blockruns import (LO_SIDES, BenchError, F_IF, F_LO, HARMONICS, chain_spectra, check_environment,
+from benches.blockruns import (LO_SIDES, THERMAL, BenchError, F_IF, F_LO, HARMONICS, chain_spectra, check_environment,
                                commutation, converted_current, driver_noise, edge_windows, fold, lo_input_noise,
                                lo_input_stages, lo_slopes, load_noise, settings, signals, stage_node, switch_noise,
                                transconductor_noise)
@@ -17,6 +17,8 @@ from model import noise
 
 PERIOD = 1 / F_LO
 INSTANTS = 4
+VARIANTS = ("", THERMAL)
+WINDOW_END = 0.1
 
 
 def white_stages(lo, names, held):
@@ -66,20 +68,22 @@ def first_stage(traces, crossing, current, stages, held):
     outputs = [(side, stage_node(side, net, last), [f"{LO_SIDES[side][0]}.{device}" for device in devices])
                for side in LO_SIDES]
     spectra, _ = chain_spectra(f"lo_{net}_noise", current, pins, [point], outputs)[0]
-    sources = []
+    sources = {variant: [] for variant in VARIANTS}
     for side in LO_SIDES:
         weight = noise.stage_weight(traces["time"], traces["g"], traces[LO_SIDES[side][2]], crossing,
                                     traces[stage_node(side, net, last)], held[(side, net)][2], len(names), PERIOD)
         c, tail = noise.weight_coefficients(traces["time"], weight, PERIOD, HARMONICS)
-        sources.append(noise.Input(f"{side}.{net}", c, tail, spectra[side]))
+        for variant in VARIANTS:
+            sources[variant].append(noise.Input(f"{side}.{net}", c, tail, spectra[side + variant]))
     return sources
 
 
 def switching_stage(key, traces, crossing, current, sides, inversions):
     """A switching stage of both sides as sources, one for each side and edge direction.
 
-    sides: by side, the stage's input node and its trip level, its output node and its level there, and its own
-    devices. inversions: the inverting stages after it, or None for the driver, whose output is the switch gate.
+    sides: by side, the stage's input node and its trip level, its output node and its level there, its own
+    devices, and the trace that ends the edge's span, as its name, level and direction of pass. inversions: the inverting stages after it, or
+    None for the driver, whose output is the switch gate.
     The own devices' noise current into the output is taken at instants over each edge's span, with the input and
     the output held at the values that they take there in the running chain, and model.noise.edge_spectrum turns it
     into the voltage that moves the edge. A rising and a falling edge are set by different devices, so each is a
@@ -87,25 +91,29 @@ def switching_stage(key, traces, crossing, current, sides, inversions):
     """
     times, g = traces["time"], traces["g"]
     windows, pins = {}, {}
-    for side, (source, source_level, output, output_level, _) in sides.items():
+    for side, (source, source_level, output, output_level, _, following) in sides.items():
+        after = {} if following is None else dict(zip(("following", "following_level", "following_sense"),
+                                                      (traces[following[0]],) + tuple(following[1:])))
         windows[side] = edge_windows(times, traces[source], source_level, traces[output], output_level,
-                                     periods_of(times), INSTANTS)
+                                     periods_of(times), INSTANTS, **after)
         pins[f"in_{side}"], pins[f"out_{side}"] = source, output
 
     # the p side's rising edges are held together with the n side's falling ones
     order = {"p": (1, -1), "n": (-1, 1)}
     points = []
+    # each edge's instants over its span, then its output's pass, where its current is read
     for position in (0, 1):
-        for instant in range(INSTANTS):
+        for instant in range(INSTANTS + 1):
             point = {}
             for side in sides:
-                point[f"in_{side}"], point[f"out_{side}"] = windows[side][order[side][position]][2][instant]
+                _, _, instants, at_pass = windows[side][order[side][position]]
+                point[f"in_{side}"], point[f"out_{side}"] = instants[instant] if instant < INSTANTS else at_pass
             points.append(point)
     outputs = [(side, f"out_{side}", sides[side][4]) for side in sides]
     found = chain_spectra(f"lo_{key}_noise", current, pins, points, outputs)
 
-    sources = []
-    for side, (_, _, output, output_level, _) in sides.items():
+    sources = {variant: [] for variant in VARIANTS}
+    for side, (_, _, output, output_level, _, _) in sides.items():
         gate = traces[LO_SIDES[side][2]]
         _, gate_sense, nearest = noise.gate_edges(times, gate, crossing, PERIOD)
         if inversions is None:
@@ -114,31 +122,41 @@ def switching_stage(key, traces, crossing, current, sides, inversions):
             weight = noise.stage_weight(times, g, gate, crossing, traces[output], output_level, inversions, PERIOD)
             direction = gate_sense[nearest] * (-1) ** inversions
         for sense in (1, -1):
-            span, slope, _ = windows[side][sense]
-            start = order[side].index(sense) * INSTANTS
-            chosen = found[start:start + INSTANTS]
-            spectrum = noise.edge_spectrum(averaged([spectra[side] for spectra, _ in chosen]),
-                                           chosen[-1][1][f"out_{side}"], slope, span, F_LO, F_IF)
+            span, slope, _, _ = windows[side][sense]
+            start = order[side].index(sense) * (INSTANTS + 1)
+            chosen, at_pass = found[start:start + INSTANTS], found[start + INSTANTS]
             c, tail = noise.weight_coefficients(times, np.where(direction == sense, weight, 0.0), PERIOD, HARMONICS)
-            sources.append(noise.Input(f"{side}.{key}.{'rising' if sense > 0 else 'falling'}", c, tail, spectrum))
+            for variant in VARIANTS:
+                spectrum = noise.edge_spectrum(averaged([spectra[side + variant] for spectra, _ in chosen]),
+                                               at_pass[1][f"out_{side}"], slope, span, F_LO, F_IF)
+                sources[variant].append(noise.Input(f"{side}.{key}.{'rising' if sense > 0 else 'falling'}", c, tail,
+                                                    spectrum))
     return sources
 
 
 def lo_sources(traces, crossing, current, stages, held):
-    """The LO chain's noise sources, as the driver's and the input stages', each a weight with its spectrum."""
+    """The LO chain's noise sources, as the driver's and the input stages', each a weight with its spectrum, by
+    variant: as .noise gives them, and without the devices' flicker noise."""
     names = [net for net, _ in stages]
     last = names[-1]
     inputs = first_stage(traces, crossing, current, stages, held)
     for index in range(1, len(names)):
         net, devices = stages[index]
         before = names[index - 1]
-        sides = {side: (stage_node(side, before, last), held[(side, before)][2], stage_node(side, net, last),
-                        held[(side, net)][2], [f"{LO_SIDES[side][0]}.{device}" for device in devices])
-                 for side in LO_SIDES}
-        inputs += switching_stage(net, traces, crossing, current, sides, len(names) - index)
-    sides = {side: (stage_node(side, last, last), held[(side, last)][2], LO_SIDES[side][2], crossing, ["xdrv"])
-             for side in LO_SIDES}
-    return switching_stage("driver", traces, crossing, current, sides, None), inputs
+        sides = {}
+        window_end = ("g", WINDOW_END * float(np.max(traces["g"])), -1)
+        for side in LO_SIDES:
+            following = ((stage_node(side, names[index + 1], last), held[(side, names[index + 1])][2], None)
+                         if index + 1 < len(names) else window_end)
+            sides[side] = (stage_node(side, before, last), held[(side, before)][2], stage_node(side, net, last),
+                           held[(side, net)][2], [f"{LO_SIDES[side][0]}.{device}" for device in devices], following)
+        for variant, found in switching_stage(net, traces, crossing, current, sides, len(names) - index).items():
+            inputs[variant] += found
+    window_end = ("g", WINDOW_END * float(np.max(traces["g"])), -1)
+    sides = {side: (stage_node(side, last, last), held[(side, last)][2], LO_SIDES[side][2], crossing, ["xdrv"],
+                    window_end) for side in LO_SIDES}
+    drivers = switching_stage("driver", traces, crossing, current, sides, None)
+    return {variant: (drivers[variant], inputs[variant]) for variant in VARIANTS}
 
 
 def part_of(budget, net, shares=None):
@@ -170,8 +188,9 @@ def main():
                       s_load=s_load, signal=signal)
         white_list = white_stages(lo, names, held)
         white = noise.white_budget(gm_switch=gm_switch, s_driver=s_driver, stages=white_list, **common)
-        drivers, inputs = lo_sources(traces, crossing, current, stages, held)
-        budget = noise.noise_budget(drivers=drivers, stages=inputs, **common)
+        sources = lo_sources(traces, crossing, current, stages, held)
+        budget = noise.noise_budget(drivers=sources[""][0], stages=sources[""][1], **common)
+        thermal = noise.noise_budget(drivers=sources[THERMAL][0], stages=sources[THERMAL][1], **common)
     except (BenchError, signals.MeasureError, fold.WaveformError, noise.NoiseError, OSError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
@@ -201,6 +220,13 @@ def main():
         jitter = math.sqrt(sum(noise.jitter_density(stage) ** 2 for stage in white_list
                                if stage.name.endswith(f".{net}")) / len(LO_SIDES))
         print(f"jitter_{net}_as_rthz = {jitter * 1e18:.4f}")
+    # absolute terms at the IF pins, for the time-domain run, which injects no flicker noise
+    for net in names:
+        print(f"term_lo_input_{net}_nv2hz = {part_of(budget, net) * 1e18:.6g}")
+        print(f"term_lo_input_{net}_thermal_nv2hz = {part_of(thermal, net) * 1e18:.6g}")
+    print(f"term_lo_driver_nv2hz = {budget.noise['lo_driver'] * 1e18:.6g}")
+    print(f"term_lo_driver_thermal_nv2hz = {thermal.noise['lo_driver'] * 1e18:.6g}")
+    print(f"term_total_nv2hz = {sum(budget.noise.values()) * 1e18:.6g}")
     for name, number in monitors.items():
         print(f"{name} = {number:.4f}")
     print("note: every figure of this bench is an estimate from .noise, folded through p(t) and the LO chain's weights")

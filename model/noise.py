@@ -191,10 +191,12 @@ def edge_spectrum(spectrum, current, slope, span, f_lo, f_if):
     """The noise voltage (V^2/Hz) that moves a switching stage's edge, from its own devices' noise current (A^2/Hz)
     into its output over the edge.
 
-    Over the span T from its input's pass through its trip point to its own pass, the output is charged by a current
-    I that sets its slope s = I / C, and the noise current i_n adds a charge that moves the pass by int i_n dt / I.
-    Between edges the output sits at a rail, whose low impedance clears what the span added, so the stage's
-    low-frequency noise counts only through the span. The moving average over T is taken as a first-order window of
+    Over the span T from its input's pass through its trip point to the end of the next stage's switching, the output
+    is charged by a current I that sets its slope s = I / C at its own pass, and the noise current i_n adds a charge
+    that moves the pass by int i_n dt / I. The next stage takes in that charge until its own output passes (for the
+    last stage and the driver, until the pair's both-on window closes), so charge added after the stage's own pass
+    counts as well. Between edges the output sits at a rail, whose low impedance clears what the span added, so the
+    stage's low-frequency noise counts only through the span. The moving average over T is taken as a first-order window of
     the same low-frequency gain and the same variance for white noise, so that none of its nulls falls on a sideband:
 
     S_v(f) = (s T / I)^2 S_i(f) / (1 + (pi f T)^2)

@@ -1,5 +1,6 @@
 import math
 import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -148,16 +149,38 @@ def test_edge_windows_span_from_the_input_pass_to_the_output_pass():
     # the output rises 40 ps after the source falls, and falls 25 ps after it rises
     output = ramps(times, 340e-12, 20e9, 50e9, level=0.8, high=185e-12)
     windows = blockruns.edge_windows(times, source, 0.9, output, 0.8, 4, 4)
-    span, slope, points = windows[1]
+    span, slope, points, at_pass = windows[1]
     assert span == pytest.approx(40e-12, rel=1e-3, abs=0)
     assert slope == pytest.approx(20e9, rel=1e-3)
     assert points[-1][1] == pytest.approx(0.8, abs=2e-3)
+    assert at_pass[1] == pytest.approx(0.8, abs=2e-3)
     assert points[0][0] == pytest.approx(0.9 - 60e9 * 10e-12, abs=2e-3)
     assert points[0][1] == pytest.approx(0.8 - 20e9 * 30e-12, abs=2e-3)
-    span, slope, points = windows[-1]
+    span, slope, points, _ = windows[-1]
     assert span == pytest.approx(25e-12, rel=1e-3, abs=0)
     assert slope == pytest.approx(-50e9, rel=1e-3)
     assert points[-1][1] == pytest.approx(0.8, abs=2e-3)
+
+
+def test_edge_windows_run_on_to_the_next_nodes_pass():
+    times = np.arange(4000) * 1.6e-9 / 4000
+    source = ramps(times, 100e-12, 30e9, 60e9)
+    output = ramps(times, 340e-12, 20e9, 50e9, level=0.8, high=185e-12)
+    # the next node falls 30 ps after the output rises, and rises 15 ps after it falls
+    following = ramps(times, 540e-12, 40e9, 40e9, level=1.0, high=230e-12)
+    windows = blockruns.edge_windows(times, source, 0.9, output, 0.8, 4, 4, following, 1.0)
+    span, slope, points, at_pass = windows[1]
+    assert span == pytest.approx(70e-12, rel=1e-3, abs=0)
+    assert slope == pytest.approx(20e9, rel=1e-3)
+    assert at_pass[1] == pytest.approx(0.8, abs=2e-3)
+    assert points[-1][1] == pytest.approx(0.8 + 20e9 * 30e-12, abs=2e-3)
+    assert points[0][1] == pytest.approx(0.8 + 20e9 * (30e-12 - 52.5e-12), abs=2e-3)
+    span, slope, points, at_pass = windows[-1]
+    assert span == pytest.approx(40e-12, rel=1e-3, abs=0)
+    assert slope == pytest.approx(-50e9, rel=1e-3)
+    assert at_pass[1] == pytest.approx(0.8, abs=2e-3)
+    with pytest.raises(blockruns.BenchError, match="needs its level"):
+        blockruns.edge_windows(times, source, 0.9, output, 0.8, 4, 4, following)
 
 
 def test_edge_windows_refuse_an_output_that_does_not_switch():
@@ -172,3 +195,37 @@ def test_periodic_value_wraps_round_the_window():
     values = np.sin(2 * math.pi * times / 400e-12)
     assert blockruns.periodic_value(times, values, np.array([-100e-12, 500e-12])) == pytest.approx([-1.0, 1.0],
                                                                                                   abs=2e-3)
+
+
+def test_own_noise_without_flicker_takes_off_the_1_over_f_part():
+    log = (CASES / "noise_parts.log").read_text()
+    parts = dict(re.findall(r"^\s*(onoise\S*)\s*=\s*(\S+)", log, re.M))
+    total = float(parts.pop("onoise_spectrum"))
+    own = blockruns.own_parts({name: float(number) for name, number in parts.items()}, total, "xlip.mid",
+                              ["xlip.xm3", "xlip.xm4"], flicker=False)
+    assert float(own) == pytest.approx(9e-18 + 16e-18 - 1.077033e-09 ** 2, rel=1e-5, abs=0)
+    kept = blockruns.own_parts({name: float(number) for name, number in parts.items()}, total, "xlip.mid",
+                               ["xlip.xm4"], flicker=False)
+    assert float(kept) == pytest.approx(16e-18, rel=1e-5, abs=0)
+
+
+def test_level_passes_pick_their_direction():
+    times = np.arange(1000) * 1e-12
+    values = np.sin(2 * math.pi * times / 400e-12)
+    assert blockruns.level_passes(times, values, 0.5, -1) == pytest.approx([166.667e-12, 566.667e-12, 966.667e-12],
+                                                                          abs=0.5e-12)
+    assert blockruns.level_passes(times, values, 0.5, 1) == pytest.approx([33.333e-12, 433.333e-12, 833.333e-12],
+                                                                         abs=0.5e-12)
+    assert len(blockruns.level_passes(times, values, 0.5)) == 6
+
+
+def test_edge_windows_run_on_to_the_end_of_the_pairs_window():
+    times = np.arange(4000) * 1.6e-9 / 4000
+    source = ramps(times, 100e-12, 30e9, 60e9)
+    output = ramps(times, 340e-12, 20e9, 50e9, level=0.8, high=185e-12)
+    # g opens 10 ps before each output pass and closes 20 ps after it, two windows a period
+    phase = np.mod(times, 400e-12)
+    g = (((phase > 330e-12) & (phase < 360e-12)) | ((phase > 115e-12) & (phase < 145e-12))).astype(float)
+    windows = blockruns.edge_windows(times, source, 0.9, output, 0.8, 4, 4, g, 0.1, -1)
+    assert windows[1][0] == pytest.approx(60e-12, rel=2e-2, abs=0)
+    assert windows[-1][0] == pytest.approx(45e-12, rel=2e-2, abs=0)
