@@ -677,6 +677,54 @@ print v(lo_p) v(lo_n) {levels}
     return [net for net, _ in stages], results
 
 
+def thresholds():
+    """The threshold (V) of every MOSFET of the LO chain, from one operating point of both chains held at mid-supply,
+    by instance path (xlip.xm3, xdrv.x1) as (polarity, |vth|)."""
+    text = re.sub(r"\n\+", " ", pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    vectors = {}
+    for instance, cell in (("xlip", "pf_lo_input"), ("xlin", "pf_lo_input"), ("xdrv", "pf_lo_driver")):
+        found = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", text, re.M | re.S | re.I)
+        if not found:
+            raise BenchError(f"no {cell} in the netlist")
+        for line in found[0].splitlines():
+            words = line.lower().split()
+            if len(words) > 5 and words[0][0] == "x" and ("nfet" in words[5] or "pfet" in words[5]):
+                vectors[f"{instance}.{words[0]}"] = ("n" if "nfet" in words[5] else "p",
+                                                     f"@m.{instance}.{words[0]}.m{words[5]}[vth]")
+    if not vectors:
+        raise BenchError("the LO chain has no MOSFET")
+    lines = "\n".join(f"let vth{index} = {vector}\nprint vth{index}" for index, (_, vector) in enumerate(vectors.values()))
+    body = f"""
+Vdd vdd 0 {{vdd}}
+Vhold hold 0 {{vdd / 2}}
+Rlop lop 0 50
+Rlon lon 0 50
+Xlip lop hold hold buf_p vdd 0 pf_lo_input
+Xlin lon hold hold buf_n vdd 0 pf_lo_input
+Xdrv buf_p buf_n lo_p lo_n vdd 0 pf_lo_driver
+.control
+set num_threads=1
+op
+{lines}
+.endc
+"""
+    log = run("lo_thresholds", body)
+    return {path: (polarity, abs(value(log, f"vth{index}")))
+            for index, (path, (polarity, _)) in enumerate(vectors.items())}
+
+
+def start_levels(found, devices, vdd):
+    """The input levels at which a stage's pulling devices start to conduct, {+1: for a rising output (the input falls
+    through vdd - |Vtp|), -1: for a falling output (the input rises through Vtn)}, from thresholds() for the devices
+    under the given instance paths."""
+    mine = [(polarity, vth) for path, (polarity, vth) in found.items()
+            if any(path == device or path.startswith(f"{device}.") for device in devices)]
+    by = {polarity: [vth for kind, vth in mine if kind == polarity] for polarity in "np"}
+    if not by["n"] or not by["p"]:
+        raise BenchError(f"{', '.join(devices)} lack an nfet or a pfet")
+    return {1: vdd - float(np.mean(by["p"])), -1: float(np.mean(by["n"]))}
+
+
 def passes(values, level, periods):
     """Sample indices just before a waveform's rising and falling passes through a level, over a window of whole
     periods. Passes of one direction must come one period apart, so that a ringing edge is never averaged in. A pass
@@ -824,7 +872,7 @@ def level_passes(times, values, level, sense=None):
 
 
 def edge_windows(times, source, source_level, output, output_level, periods, count, following=None,
-                 following_level=None, following_sense=None):
+                 following_level=None, following_sense=None, start=None):
     """The span over which an inverting stage's own devices set each of its output edges, from the source's pass
     through its level (the stage's trip point) to the output's pass through its own, with the output's slope there,
     count instants over the span, each as the source's and the output's value, and the two values at the output's
@@ -835,6 +883,10 @@ def edge_windows(times, source, source_level, output, output_level, periods, cou
     has put on its output. The next stage is the following stage's output, or for the last stage and the driver the
     pair itself, whose differential transconductance g(t) falls through a tenth of its peak where its both-on
     window ends.
+
+    With start levels ({+1: level, -1: level} by the output edge's direction) the span begins where the source passes
+    that level on its way to the trip point, because from there the pulling device conducts against the holding one
+    and the output, still at its rail, keeps what its devices' noise adds.
 
     Returns {+1: (span, slope, [(source, output), ..], (source, output)), -1: ..} by the output edge's direction, each
     the mean over the window's edges, the instants taken from the edge nearest the window's middle.
@@ -852,6 +904,9 @@ def edge_windows(times, source, source_level, output, output_level, periods, cou
     if (following is None) != (following_level is None):
         raise BenchError("a following node needs its level, and a level its node")
     inputs = crossings(source, source_level)
+    if start is not None:
+        inputs = [(time, sense, 0.0) for sense in (1, -1)
+                  for time in level_passes(times, source, start[-sense], sense)]
     nexts = (level_passes(times, following, following_level, following_sense) if following is not None else None)
     found = {}
     for end, sense, slope in crossings(output, output_level):

@@ -5,14 +5,15 @@ through the LO chain's periodic weights.
 Every figure printed here is an estimate, because ngspice has no periodic noise analysis.
 """
 import math
+import os
 import sys
 
 import numpy as np
 
 from benches.blockruns import (LO_SIDES, THERMAL, BenchError, F_IF, F_LO, HARMONICS, chain_spectra, check_environment,
                                commutation, converted_current, driver_noise, edge_windows, fold, lo_input_noise,
-                               lo_input_stages, lo_slopes, load_noise, settings, signals, stage_node, switch_noise,
-                               transconductor_noise)
+                               lo_input_stages, lo_slopes, load_noise, settings, signals, stage_node, start_levels,
+                               switch_noise, thresholds, transconductor_noise)
 from model import noise
 
 PERIOD = 1 / F_LO
@@ -78,12 +79,13 @@ def first_stage(traces, crossing, current, stages, held):
     return sources
 
 
-def switching_stage(key, traces, crossing, current, sides, inversions):
+def switching_stage(key, traces, crossing, current, sides, inversions, levels):
     """A switching stage of both sides as sources, one for each side and edge direction.
 
     sides: by side, the stage's input node and its trip level, its output node and its level there, its own
-    devices, and the trace that ends the edge's span, as its name, level and direction of pass. inversions: the inverting stages after it, or
-    None for the driver, whose output is the switch gate.
+    devices, and the trace that ends the edge's span, as its name, level and direction of pass. inversions: the
+    inverting stages after it, or None for the driver, whose output is the switch gate. levels: the devices'
+    thresholds from thresholds(), which set where each edge's span starts.
     The own devices' noise current into the output is taken at instants over each edge's span, with the input and
     the output held at the values that they take there in the running chain, and model.noise.edge_spectrum turns it
     into the voltage that moves the edge. A rising and a falling edge are set by different devices, so each is a
@@ -91,11 +93,12 @@ def switching_stage(key, traces, crossing, current, sides, inversions):
     """
     times, g = traces["time"], traces["g"]
     windows, pins = {}, {}
-    for side, (source, source_level, output, output_level, _, following) in sides.items():
+    for side, (source, source_level, output, output_level, devices, following) in sides.items():
         after = {} if following is None else dict(zip(("following", "following_level", "following_sense"),
                                                       (traces[following[0]],) + tuple(following[1:])))
+        start = start_levels(levels, devices, float(os.environ["SIGNOFF_VDD"]))
         windows[side] = edge_windows(times, traces[source], source_level, traces[output], output_level,
-                                     periods_of(times), INSTANTS, **after)
+                                     periods_of(times), INSTANTS, start=start, **after)
         pins[f"in_{side}"], pins[f"out_{side}"] = source, output
 
     # the p side's rising edges are held together with the n side's falling ones
@@ -139,6 +142,7 @@ def lo_sources(traces, crossing, current, stages, held):
     variant: as .noise gives them, and without the devices' flicker noise."""
     names = [net for net, _ in stages]
     last = names[-1]
+    levels = thresholds()
     inputs = first_stage(traces, crossing, current, stages, held)
     for index in range(1, len(names)):
         net, devices = stages[index]
@@ -150,12 +154,13 @@ def lo_sources(traces, crossing, current, stages, held):
                          if index + 1 < len(names) else window_end)
             sides[side] = (stage_node(side, before, last), held[(side, before)][2], stage_node(side, net, last),
                            held[(side, net)][2], [f"{LO_SIDES[side][0]}.{device}" for device in devices], following)
-        for variant, found in switching_stage(net, traces, crossing, current, sides, len(names) - index).items():
+        for variant, found in switching_stage(net, traces, crossing, current, sides, len(names) - index,
+                                              levels).items():
             inputs[variant] += found
     window_end = ("g", WINDOW_END * float(np.max(traces["g"])), -1)
     sides = {side: (stage_node(side, last, last), held[(side, last)][2], LO_SIDES[side][2], crossing, ["xdrv"],
                     window_end) for side in LO_SIDES}
-    drivers = switching_stage("driver", traces, crossing, current, sides, None)
+    drivers = switching_stage("driver", traces, crossing, current, sides, None, levels)
     return {variant: (drivers[variant], inputs[variant]) for variant in VARIANTS}
 
 

@@ -191,7 +191,7 @@ def edge_spectrum(spectrum, current, slope, span, f_lo, f_if):
     """The noise voltage (V^2/Hz) that moves a switching stage's edge, from its own devices' noise current (A^2/Hz)
     into its output over the edge.
 
-    Over the span T from its input's pass through its trip point to the end of the next stage's switching, the output
+    Over the span T from where its input turns its pulling device on to the end of the next stage's switching, the output
     is charged by a current I that sets its slope s = I / C at its own pass, and the noise current i_n adds a charge
     that moves the pass by int i_n dt / I. The next stage takes in that charge until its own output passes (for the
     last stage and the driver, until the pair's both-on window closes), so charge added after the stage's own pass

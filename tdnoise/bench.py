@@ -80,7 +80,7 @@ def devices():
             words = line.lower().split()
             if len(words) < 5 or words[0][0] != "x":
                 continue
-            if "fet" in words[5] if len(words) > 5 else False:
+            if len(words) > 5 and "fet" in words[5]:
                 terminals, rest = words[1:5], words[5:]
                 ends = (net(words[1]), net(words[3]))
             elif words[4].startswith("sky130_fd_pr__res"):

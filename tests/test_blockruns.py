@@ -229,3 +229,23 @@ def test_edge_windows_run_on_to_the_end_of_the_pairs_window():
     windows = blockruns.edge_windows(times, source, 0.9, output, 0.8, 4, 4, g, 0.1, -1)
     assert windows[1][0] == pytest.approx(60e-12, rel=2e-2, abs=0)
     assert windows[-1][0] == pytest.approx(45e-12, rel=2e-2, abs=0)
+
+
+def test_edge_windows_start_where_the_pulling_device_turns_on():
+    times = np.arange(4000) * 1.6e-9 / 4000
+    source = ramps(times, 100e-12, 30e9, 60e9)
+    output = ramps(times, 340e-12, 20e9, 50e9, level=0.8, high=185e-12)
+    # the source falls through 1.3 V 6.7 ps before its trip pass, and rises through 0.45 V 15 ps before
+    windows = blockruns.edge_windows(times, source, 0.9, output, 0.8, 4, 4, start={1: 1.3, -1: 0.45})
+    assert windows[1][0] == pytest.approx(40e-12 + 0.4 / 60e9, rel=1e-3, abs=0)
+    assert windows[-1][0] == pytest.approx(25e-12 + 0.45 / 30e9, rel=1e-3, abs=0)
+    assert windows[1][1] == pytest.approx(20e9, rel=1e-3)
+
+
+def test_start_levels_take_each_polarity_of_the_stage():
+    found = {"xlip.xm3": ("n", 0.42), "xlip.xm4": ("p", 0.51), "xlin.xm3": ("n", 0.44), "xdrv.x1": ("n", 0.6),
+             "xdrv.x0": ("p", 0.7)}
+    assert blockruns.start_levels(found, ["xlip.xm3", "xlip.xm4"], 1.8) == pytest.approx({1: 1.29, -1: 0.42})
+    assert blockruns.start_levels(found, ["xdrv"], 1.8) == pytest.approx({1: 1.1, -1: 0.6})
+    with pytest.raises(blockruns.BenchError, match="lack"):
+        blockruns.start_levels(found, ["xlin.xm3"], 1.8)
