@@ -65,6 +65,43 @@ Chain stalled at 0.2 V of LO at ss_cold
    threshold nfets squared 0.2 V but left the switches' overlap at 0.31 of M1's current. The third stage now sets the
    overlap alone (n 8 um, p 5 um).
 
+A wider first LO stage moved the noise to the mid stage
+   The first cut of the quieter first stage, three times wider with a 0.74 pF coupling capacitor and the 41 kohm
+   feedback resistor, brought its share of the IF output noise (old white form) from 0.26 to 0.094 at tt, and the
+   mid stage then stood out at 0.085. The first stage is now four times wider and the mid stage twice, so the mid
+   stage's trip point sits on the first stage's bias again (0.788 V at tt).
+
+A faster out stage closed the overlap
+   An out stage 1.5 times wider (n 12 um, p 7.5 um) sharpened its edges and shrank the duty skew that keeps both
+   switches conducting, so the gates crossed at 1.59 V and the least sum of the switches' currents fell to 0.43 of
+   M1's, below the budget of 0.5. The out stage keeps n 8 um and p 5 um.
+
+A larger feedback resistor started too slowly
+   The feedback resistor's noise at 50 MHz moves the first stage's trip point. Three and six times 41 kohm with a
+   1 pF coupling capacitor cut it from 14.6 to 10.5 and 7.7 nV/sqrt(Hz), but the loop's time constant took the
+   start-up at ss_cold to 52 and 106 ns, the second over the 100 ns row. Inside the loop's band the resistor's noise
+   reaches the output as sqrt(R), and above it as 1 / (sqrt(R) C), so a small resistor behind a large capacitor is
+   quieter at the IF and starts faster. The cell now has 11 kohm and 1.9 pF (12.6 nV/sqrt(Hz) at 50 MHz, start-up
+   9.2 ns at ss_cold).
+
+Conversion gain at tt after the wider first stage
+   The wider first stage cost 0.07 dB of CVG at tt (22.87 against 22.94 dB on the earlier transconductor), in three
+   tries. A wider out pfet (6 um) recovered it but took the switches' least current share to 0.57 at tt and ss_cold,
+   so the skew was kept. A 60 ns settle in place of 20 ns halved the loss, so part of it is still settling in the
+   conversion deck's window.
+
+A faster driver thinned the overlap
+   The driver's nfet doubled to 10 um, with the out stage at n 10 um and p 6 um and a mid stage of n 3 um and
+   p 6 um, narrowed the both-on window as intended, but the least sum of the switches' currents fell to 0.53 of M1's
+   at ss_cold. A mid stage of n 3.75 um and p 7.5 um gave 0.59 at ss_cold and 0.53 at tt, a driver pfet of 20 um
+   then restored tt and raised the LO share at ss_cold to 0.145, and the driver pfet is now 19 um.
+
+The drawn driver over the power target
+   That version, with the first stage still three times its old width, drew 12.16 mW at tt, over the 12 mW target:
+   the drawn driver and the wider mid stage cost about 0.6 mW more than the schematic estimate. Putting the mid stage
+   back to n 3 um and p 6 um saved only 0.26 mW and cut CVG at tt to 23.48 dB. The first stage now pays for the
+   rest at 13.5 um and 27 um behind 1.08 pF (11.88 mW at tt).
+
 IF path and trim
 ----------------
 
@@ -104,6 +141,43 @@ Conversion coefficient with the drains held
    against 10.7% in the whole circuit, where the drains sit on the IF load. The tone run now has the top's IF load
    on the drains, and the error at ff_cold is -0.01 dB.
 
+LO terms from held voltage spectra
+   The first weighted form of the LO input stages' term took each switching stage's .noise at quasi-static bias
+   points along its edge, with its input held at its running value and mapped back by the chain's delay. At those
+   inputs each stage's operating point sits at a rail, so its spectra were 10 to 20 times below the held chain's, and
+   the terms came out 0.02 to 0.05 of the white form (NF estimate 6.26 dB at tt). The switching stages and the driver
+   now take their own devices' noise current at four instants over each edge, and its charge over the edge's span
+   moves the edge (model/noise.py, edge_spectrum).
+
+Driver weighted by g(t) alone
+   With the driver's spectrum defined against the gate's slope where the gates cross, a weight of g(t) alone left
+   the driver term at 0.287 of the white form at tt, off by the gate's slope over the window against its slope at the
+   crossing. The driver now has the same weight as the stages, g(t) v_gate'(t) / s, with s the gate's slope at the
+   crossing, which is g(t) where the slope is even and 1.65 times it on the rising edge at ff_cold.
+
+Density checks that could not fail
+   pytest.approx keeps an absolute tolerance of 1e-12 by default, so comparisons of noise densities near 1e-17
+   V^2/Hz passed whatever the value, in tests of the noise estimate and of the fold. Every density comparison now sets
+   abs=0.
+
+Gm_port with the switch gates held by ideal sources
+   The model bench read 0.28 to 0.55 dB low at tt and the ss corners of the redrawn core (-0.515 dB at ss_hot). The
+   AC run that gives Gm_port held the switch gates with voltage sources, so the on gate could not follow the tail,
+   while in the mixer pf_lo_driver's output impedance lets it follow at 0.93 V a volt. That raises the tail's RF
+   swing and the Miller feedback through M1's Cgd, which sets the input network's loss. The gates are now held
+   through pf_lo_driver with its inputs at the rails.
+
+Tail loss counted twice
+   c1 was referred to M1's RF channel current while Gm_port is read at the pair's drains, after the tail's
+   capacitance has taken its share, so that share counted twice (-0.06 to +0.04 dB). c1 now refers the pair's IF
+   current to the RF current in the pair's own channels.
+
+Follower gain from an AC run
+   The followers' square law mixes the LO ripple at their gates with the RF there into the same IF, which lowers
+   their gain by 0.6 to 1.0%. An AC run misses it, so the model read 0.06 to 0.09 dB high. The followers' gain is
+   now read from the tone run. Replaying the pair's drain currents into the load alone showed it: the whole currents
+   gave the tone run's gain, and with the bands at k f_LO +- f_IF taken out the AC gain came back.
+
 Layout
 ------
 
@@ -139,6 +213,14 @@ Match lost on extraction
    CVG fell from 25.1 to 22.7 dB. M1's gate capacitance rose from 173 to 198 fF and the tail's from 80 to 137 fF.
    The coils were tuned once at tt with the LO running to Lg 17.5 nH and Ls 0.3 nH (S11 -34.9 dB at tt, -17.4 dB
    at ff_cold, -19.0 dB at ss_hot and -25.9 dB at ss_cold in the tuning runs) and are held there.
+
+Band spacing alone did not recover the extracted gain
+   With the transconductor's tail and source bands moved apart, the top met2 link dropped, the met3 plates dropped or
+   the substrate ties pulled back, each change alone gained 0.01 to 0.05 dB of CVG at tt at fixed coils. Taking the
+   extracted capacitors out of an AC run one at a time showed that the gate-to-tail coupling alone cost 0.44 dB, most
+   of it where the tail's met1 straps ran up to the gate bars and where the gate's met2 crossed the tail side. The
+   tail straps now stop 0.6 um short of the gate bars and the gate's met2 runs on the source side only, which took
+   the gate-to-tail capacitance from 6.74 to 4.25 fF and recovered 0.20 dB of Gm_port.
 
 Benches
 -------
