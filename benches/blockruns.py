@@ -218,9 +218,7 @@ def transconductor_noise(lo):
     """
     points = int(round(HARMONICS * F_LO / F_IF)) + 1
     grid = f"lin {points} {F_IF} {HARMONICS * F_LO + F_IF}"
-    body = front_end(lo) + f"""
-Vlo_p lo_p 0 {{vdd}}
-Vlo_n lo_n 0 0
+    body = front_end(lo) + held_gates() + f"""
 Hout out 0 Vsense_p 1
 .control
 set wr_singlescale

@@ -11,9 +11,9 @@ import sys
 import numpy as np
 
 from benches.blockruns import (LO_SIDES, THERMAL, BenchError, F_IF, F_LO, HARMONICS, chain_spectra, check_environment,
-                               commutation, converted_current, driver_noise, edge_windows, fold, lo_input_noise,
+                               commutation, driver_noise, edge_windows, fold, lo_input_noise,
                                lo_input_stages, lo_slopes, load_noise, settings, signals, stage_node, start_levels,
-                               switch_noise, thresholds, transconductor_noise)
+                               switch_noise, thresholds, tone_run, transconductor_noise)
 from model import noise
 
 PERIOD = 1 / F_LO
@@ -184,7 +184,7 @@ def main():
         c = fold.coefficients(times, values, PERIOD, HARMONICS)
         factor, c1 = fold.fold_factor(times, values, PERIOD)
         tail = fold.harmonic_power(values, c[0]) - float(np.sum(np.abs(c[1:]) ** 2))
-        signal, _, _ = converted_current(lo)
+        signal = tone_run(lo)["c1"]
         s_switch, gm_switch = switch_noise(lo, current, crossing)
         s_driver = driver_noise(crossing, current)
         _, held = lo_input_noise(crossing, current)
