@@ -18,7 +18,7 @@ from tdnoise import bench, spectra
 
 GROUPS = ("mid", "driver")
 SEEDS = (1, 2)
-LEAD = 40e-12
+ADVANCE = 40e-12
 WINDOWS = ("before", "span", "after", "rest")
 
 
@@ -71,7 +71,7 @@ def masks(found, table, times, group):
                 stop = later.min() if len(later) else end
             else:
                 stop = end + (end - start)
-            windows["before"] |= (times >= start - LEAD) & (times < start)
+            windows["before"] |= (times >= start - ADVANCE) & (times < start)
             windows["span"] |= (times >= start) & (times < end)
             windows["after"] |= (times >= end) & (times < stop)
         taken = windows["before"] | windows["span"] | windows["after"]
