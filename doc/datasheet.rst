@@ -11,8 +11,10 @@ quiet.
 
 The transconductor (M1 and its replica), the switching pair and the final LO inverters are drawn
 (``layout/core.py``). Their extracted netlists, capacitance only, are simulated in every run that this sheet quotes,
-with the other cells as schematics and the top's wire estimates between cells. Every NF figure is an estimate from
-.noise of the blocks, folded through the commutation function p(t), because ngspice has no periodic noise analysis.
+with the other cells as schematics and the top's wire estimates between cells. M1's distributed gate resistance
+stands in the top as a lumped resistor from the finger geometry (5.1 ohm at typical), because the extraction is
+capacitance only. Every NF figure is an estimate from .noise of the blocks, folded through the commutation function
+p(t) and through the LO chain's switching windows, because ngspice has no periodic noise analysis.
 
 Block diagram
 -------------
@@ -46,10 +48,10 @@ Block diagram
      - two nfet switches of 8 fingers each, common centroid with a dummy at each end
    * - pf_lo_input
      - no
-     - self-biased input inverter and the squaring stages of one LO phase
+     - self-biased input inverter (n 13.5 um, p 27 um behind 1.08 pF) and the squaring stages of one LO phase
    * - pf_lo_driver
      - yes
-     - final inverters of both phases, mirror images about the cell's centre
+     - final inverters of both phases (n 10 um, p 19 um, four fingers each), mirror images about the cell's centre
    * - pf_load
      - no
      - res_high_po loads and the source followers to the pins
@@ -133,8 +135,10 @@ Operating conditions
 --------------------
 
 Each condition below was run on the whole mixer with the drawn core extracted. The runs are named beside each
-figure: the clean-clone CI run of commit 1ee0dc2 (``signoff run``, four corners), ``make operating`` of commit
-5d73b9e (``operating/results.md``) and ``make linearity`` of commit 215692d (``linearity/results.md``, tt only).
+figure: the clean-clone CI run of commit 693d258 (``signoff run``, four corners) and ``make crossings`` of the same circuit (``crossings/results.md``).
+``make operating`` (commit 5d73b9e, ``operating/results.md``) and ``make linearity`` (commit 215692d,
+``linearity/results.md``) were run on the design before its last revision (smaller first LO stage and driver, no
+gate resistance, earlier coils) and were not repeated; their figures are marked so.
 
 .. list-table::
    :header-rows: 1
@@ -145,28 +149,30 @@ figure: the clean-clone CI run of commit 1ee0dc2 (``signoff run``, four corners)
      - what was run
    * - supply, temperature
      - 1.62 to 1.98 V, -40 to 85 C
-     - the four corners of every row, and the crossings of the ranges (``make crossings``, commit 1ee0dc2)
+     - the four corners of every row, and the crossings of the ranges (``make crossings``)
    * - IREF
-     - 100 uA
-     - CVG moves by -0.29 dB at 90 uA and +0.25 dB at 110 uA (tt, ``make operating``)
+     - 90 to 110 uA
+     - CVG moved by -0.29 dB at 90 uA and +0.25 dB at 110 uA (tt, ``make operating``, before the revision); the rows
+       are held at 100 uA only
    * - LO level
      - 0.2 to 0.8 V amplitude a side behind 50 ohm
      - CVG at 0.2 V within 0.04 dB of that at 0.4 V at every corner (bench ``lo_level``, CI run); at 0.8 V
-       within 0.05 dB at every corner (``make operating``)
+       within 0.05 dB at every corner (``make operating``, before the revision)
    * - LO frequency
      - the RF frequency plus 50 MHz, 2.450 to 2.5335 GHz
      - the band edges below
    * - RF band
      - 2.400 to 2.4835 GHz
-     - at the band edges CVG is within -0.21 and +0.29 dB of its 2.45 GHz figure and S11 is at most -13.1 dB
-       (2.400 GHz at ss_hot), LO running, every corner (``make operating``)
+     - small-signal S11 at most -12.6 dB at the band edges (2.400 GHz at ss_hot, bench ``response``, CI run); with
+       the LO running CVG stayed within -0.21 and +0.29 dB of its 2.45 GHz figure (``make operating``, before the
+       revision)
    * - RF level
-     - small signal up to about -30 dBm
-     - gain 0.08 dB down at -30 dBm and 1 dB down at -18.9 dBm available (tt, ``make linearity``)
+     - up to -21 dBm available
+     - the model's input 1 dB compression lies between -21.3 dBm (ff_cold) and -19.6 dBm (tt) (bench
+       ``linearity``, CI run); above it the pair and the IF swing limit the gain
    * - blocker
      - -20 dBm, 20 MHz from the wanted RF
-     - a 1 mV wanted tone loses 1.53 dB (tt, ``make linearity``); the model gives 1.67 dB at tt and 2.42 dB at
-       ff_cold (bench ``linearity``, CI run)
+     - the model's loss of a 1 mV wanted tone is 1.89 dB at tt and 2.94 dB at ff_cold (bench ``linearity``, CI run)
    * - IF load
      - 1 pF from each pin to ground, 10 kohm between the pins
      - every bench
@@ -179,9 +185,9 @@ Electrical characteristics
 
 Over the four corners of the specification: tt; ss_cold (ss, 1.62 V, -40 C, high res and cap); ss_hot (ss, 1.62 V,
 85 C, low res and cap); ff_cold (ff, 1.98 V, -40 C, high res and cap). Unless a row says otherwise, each figure comes
-from the clean-clone CI run of commit 1ee0dc2, with the RF tone at 1 mV available (-50 dBm), the LO at 0.4 V a side,
-the IF at 50 MHz and the DAC at code 0. CVG is the differential IF voltage at the pins over the available RF voltage;
-the figure referred to the source's EMF is 6.02 dB lower.
+from the clean-clone CI run of commit 693d258, with the RF tone at 1 mV available (-50 dBm), the LO at 0.4 V a side, the IF at 50 MHz and the DAC at
+code 0. CVG is the differential IF voltage at the pins over the available RF voltage; the figure referred to the
+source's EMF is 6.02 dB lower.
 
 .. list-table::
    :header-rows: 1
@@ -194,90 +200,102 @@ the figure referred to the source's EMF is 6.02 dB lower.
      - unit
      - source (bench)
    * - conversion gain
-     - 20.89
-     - 22.94
-     - 24.91
+     - 21.46
+     - 23.57
+     - 25.65
      - dB
      - extracted core (``conversion``)
    * - CVG at 100 MHz IF less CVG at 50 MHz
-     - -1.06
-     - -0.81
-     - -0.74
+     - -1.02
+     - -0.77
+     - -0.71
      - dB
      - extracted core (``conversion``)
    * - CVG at 2 mV less CVG at 1 mV
-     - -0.008
-     - -0.004
-     - -0.003
+     - -0.014
+     - 0.005
+     - 0.005
      - dB
      - extracted core (``conversion``)
    * - S11 at 2.45 GHz, LO running
-     - -33.7
-     - -33.7
-     - -18.3
+     - -23.36
+     - -23.36
+     - -15.50
      - dB
      - extracted core (``conversion``)
    * - SSB NF, estimate
-     - 6.39
-     - 8.60
-     - 10.10
+     - 6.06
+     - 6.56
+     - 7.53
      - dB
      - extracted core through the model (``noise``)
    * - IF offset at code 0, 8 mismatch samples a corner
      -
-     - 6.64
-     - 13.52
+     - 7.52
+     - 12.25
      - mV
      - extracted core (``system``), magnitude, worst sample
    * - IF offset after calibration, 8 samples a corner
-     - 0.13
-     - 2.78
-     - 3.08
+     - 0.06
+     - 1.44
+     - 2.06
      - mV
      - extracted core (``system``), magnitude; tt is its worst sample
    * - supply power, DAC at full scale, IREF included
-     -
-     - 10.56
-     -
+     - 9.06
+     - 11.88
+     - 15.30
      - mW
-     - extracted core (``power``), tt only
+     - extracted core (``power``)
+   * - IF pin DC level at code 0
+     - 0.57
+     - 0.76
+     - 0.85
+     - V
+     - extracted core (``power``, the side that the full-scale code leaves untrimmed)
+   * - least IF pin level, full-scale trim
+     - 0.50
+     - 0.69
+     - 0.78
+     - V
+     - extracted core (``power``)
    * - LO start-up after the supply ramp
-     - 3.2
      - 3.6
-     - 5.2
+     - 4.0
+     - 5.6
      - ns
      - extracted core (``lo_start``)
    * - phase margin of the LO input's self-bias loop
-     - 87.0
-     - 93.9
-     - 97.7
+     - 89.3
+     - 95.6
+     - 98.6
      - deg
      - extracted core (``lo_loop``)
-   * - M1 current
-     - 2.14
-     - 2.52
-     - 2.98
+   * - M1 current, mean with the LO running
+     - 2.27
+     - 2.65
+     - 3.00
      - mA
      - extracted core (``noise``)
    * - model CVG less transistor CVG
-     - -0.48
-     - -0.19
-     - +0.11
+     - -0.06
+     - +0.10
+     - +0.32
      - dB
      - model and extracted core (``model``)
    * - raw offset sigma
-     - 4.46
-     - 4.60
-     - 8.71
+     - 3.12
+     - 3.12
+     - 5.34
      - mV
      - model, 10,000 samples (``offset_model``)
    * - offset after calibration, 99.9th percentile
-     - 3.11
-     - 3.48
-     - 3.55
+     - 2.77
+     - 2.87
+     - 3.08
      - mV
      - model, 10,000 samples (``offset_model``)
-   * - DAC LSB at the pins
+   * - DAC LSB at the pins, both switches held on
      - 1.48
      - 1.63
      - 1.76
@@ -290,29 +308,34 @@ the figure referred to the source's EMF is 6.02 dB lower.
      - mV
      - extracted core block runs (``offset_model``)
    * - comparator offset sigma, referred to the pins
-     - 0.72
-     - 0.76
-     - 0.82
+     - 0.57
+     - 0.60
+     - 0.63
      - mV
      - 24 mismatch seeds a corner (``offset_model``)
    * - IIP3
-     - -11.53
-     - -10.28
-     - -10.28
+     - -12.72
+     - -12.23
+     - -11.91
      - dBm
-     - model (``linearity``); -10.45 dBm on transistors at tt
+     - model (``linearity``)
    * - input 1 dB compression
-     - -20.52
-     - -19.05
-     - -19.05
+     - -21.26
+     - -19.56
+     - -19.56
      - dBm
-     - model (``linearity``); -18.88 dBm on transistors at tt
+     - model (``linearity``)
 
-The transistor figures at tt of the last two rows come from ``make linearity`` of commit 215692d. The model's IIP3
-comes from a two-tone block run of the front end, the pair and the LO chain at 5 mV a tone (-36 dBm), its
-compression from a single-tone cubic fitted from 1 to 30 mV. That cubic alone reads IIP3 0.9 to 1.4 dB higher. The offset samples of the system bench give a
-standard deviation of the signed raw offset of 3.66, 7.45, 4.72 and 2.77 mV at tt, ss_cold, ss_hot and ff_cold,
-beside the model's 4.60, 8.71, 5.60 and 4.46 mV. With 8 samples a corner that spread is known to about 25%.
+Power is highest at ff_cold, where the self-biased first LO stages draw most, and the specification's 16 mW holds at
+typical. The worst offsets of the system bench are ss_cold sample 3 before calibration and ss_cold sample 5 after
+it. The DAC's step at the pins depends on the pair: the block runs hold both switches on, which loads the IF nodes
+differentially through the switches' output conductance, while with the LO running each drain sees one switch for
+most of the period. In schematic operating points at tt one LSB moves the pins by 1.62 mV with both switches on and
+by 1.93 and 1.97 mV with one switch on, and the system bench stepped about 1.8 mV a code. The model's LSB is
+therefore the smaller, pessimistic for the residual after calibration. The model's IIP3 comes from a two-tone block
+run of the front end, the pair and the LO chain at 5 mV a tone (-36 dBm), its compression from a single-tone cubic
+fitted from 1 to 30 mV. The last transistor figures, from ``make linearity`` before the revision, were -10.45 dBm
+IIP3 and -18.88 dBm input compression at tt.
 
 Conversion gain against IF frequency
 ------------------------------------
@@ -320,10 +343,11 @@ Conversion gain against IF frequency
 .. image:: cvg_if.png
    :alt: conversion gain against IF frequency at the four corners
 
-The curves are the model's CVG, |c1| |Gm_port(f_LO - f_IF)| |Z(f_IF)|, with Gm_port and the load's transimpedance to
-the pins from AC runs of the extracted front end and the load at each corner (bench ``response``) and c1 from the
-RF-tone run at 50 MHz. The points are the transistor figures at 50 and 100 MHz (bench ``conversion``). Both come from
-the CI run of commit 1ee0dc2. From 10 to 150 MHz the model falls by 2.1 (ss_hot) to 3.2 dB (ss_cold).
+The curves are the model's CVG, |c1| |Gm_port(f_LO - f_IF)| |Z(f_IF)| A_f, with Gm_port from an AC run of the
+extracted front end with the switch gates held by pf_lo_driver, the load's transimpedance from an AC run of the load
+at each corner (bench ``response``), and c1 and the followers' gain A_f from the RF-tone run at 50 MHz. The points
+are the transistor figures at 50 and 100 MHz (bench ``conversion``). Both come from
+the same CI run. From 10 to 150 MHz the model falls by 1.5 (ss_hot) to 2.7 dB (ss_cold).
 
 Input match against RF frequency
 --------------------------------
@@ -331,10 +355,11 @@ Input match against RF frequency
 .. image:: s11_rf.png
    :alt: S11 against RF frequency at the four corners
 
-The curves are the small-signal S11 of the extracted front end with one switch held on (bench ``response``), and
-the points the S11 at 2.45 GHz with the LO running (bench ``conversion``), from the same CI run. The band is shaded
-and the dashed line is the specification's -8 dB. With the LO running the match differs from the small-signal
-curve by up to 7 dB, so the LO-running runs of ``make operating`` are the band-edge figures (at most -13.1 dB).
+The curves are the small-signal S11 of the extracted front end with one switch held on through pf_lo_driver and
+M1's gate resistance in (bench ``response``), and the points the S11 at 2.45 GHz with the LO running (bench
+``conversion``), from the same CI run. The band is shaded and the dashed line is the specification's -8 dB. With the
+LO running the match differs from the small-signal curve by up to 3.3 dB (ff_cold). The coils, Lg 18 nH and
+Ls 0.15 nH, were tuned once on the extracted core at tt with the LO running and then held.
 
 Noise figure estimate by block
 ------------------------------
@@ -344,12 +369,52 @@ Noise figure estimate by block
 
 Each block's share of the IF output noise in the NF estimate, from bench ``noise`` of the same CI run, with the
 estimate above each bar. The transconductor's noise is folded through p(t) over 15 LO harmonics on both sidebands,
-the switch pair counts while both switches conduct, the LO driver and the LO input stages count as noise at the
-switch gates, and the input stages as timing jitter at their own crossings (0.71, 0.47 and 0.34 as/sqrt(Hz) for the
-three stages at tt). The first, self-biased stage of ``pf_lo_input`` is the largest LO term. Gate noise is taken as
-white at its density at f_LO over the both-on window's harmonics, which a one-off weighting of the static .noise
-spectra at tt found pessimistic for the first stage.
+and the switch pair counts while both switches conduct. Each LO noise source, the three stages of each
+``pf_lo_input`` and the driver, enters through a periodic weight g(t) v_gate'(t) / s(t), with g(t) the pair's
+differential transconductance in the running transient, v_gate' the slope of its side's switch gate and s the slope
+of the stage's edge that sets it. The weight is folded through the source's own spectrum at the IF and at every
+sideband up to the 15th harmonic, so its low-frequency part moves the duty cycle through the weight's mean. The first
+stage's spectrum comes from .noise with its own loop closed. The switching stages and the driver take their own
+devices' noise current over each edge, from where the input turns the pulling device on to where the next node
+passes mid-swing (for the last stage and the driver, to where g(t) falls to a tenth of its peak).
 
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - NF estimate (dB)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - weighted LO terms (the estimate)
+     - 6.56
+     - 6.06
+     - 7.53
+     - 6.61
+   * - the same runs with the earlier white LO terms
+     - 7.80
+     - 6.19
+     - 8.89
+     - 7.16
+   * - the design before the revision, white LO terms (CI run of commit 1ee0dc2)
+     - 8.60
+     - 6.39
+     - 10.10
+     - 7.61
+   * - share of the LO input stages and the driver together
+     - 0.101
+     - 0.163
+     - 0.171
+     - 0.132
+
+The earlier white form took each LO stage's noise at its f_LO density from a chain held at one high-gain DC point and
+weighted the pair by its peak gm squared times the both-on share. The share of the LO chain misses the 0.15 that the
+design aims for at ss_cold and ss_hot, and stands in ``signoff/pending``.
+
+The estimate's LO terms were checked against a time-domain run of the whole mixer at tt (``make tdnoise``,
+``tdnoise/results.md``), which injects seeded white noise currents with each device's own drain density along the
+running transient, one group of devices at a time. TDNOTE
 Commutation function
 --------------------
 
@@ -358,8 +423,8 @@ Commutation function
 
 p(t) is the change of the pair's differential channel current over the change of M1's current for a 1% step of M1's
 gate bias, with the LO chain running and the IF load on the drains (bench ``noise`` at tt, same CI run). Its
-folding factor, the sum of |c_k|^2 over |c_1|^2 for k >= 1, is 1.126 against pi^2/8 = 1.234 for a square wave, and
-|c_1| is 0.618. The conversion itself uses c1 from an RF-tone run, 0.600 at tt, because the tail's swing at twice
+folding factor, the sum of |c_k|^2 over |c_1|^2 for k >= 1, is 1.150 against pi^2/8 = 1.234 for a square wave, and
+|c_1| is 0.628. The conversion itself uses c1 from an RF-tone run, 0.600 at tt, because the tail's swing at twice
 the LO puts an image current into M1 that p(t) cannot see.
 
 Calibration at power-up
@@ -400,5 +465,22 @@ Drawn cells
 The three cells are drawn by ``layout/core.py`` and pictured from their GDS by ``doc/plot_layout.py``. Each passes
 DRC and LVS in its own configuration of kind analog, with one row on the cell alone: M1's current over its
 replica's within 2% of 17.5, the pair's gate and drain capacitances balanced within 1%, and the LO edge at the switch
-gates within 100 ps (150 ps at ss_cold). M1's gate resistance is not in the capacitance-only extraction that the
-benches simulate.
+gates within 100 ps (150 ps at ss_cold), with the driver fed by the two ``pf_lo_input`` cells from the bench LO.
+M1's gate resistance is not in the capacitance-only extraction, so the top carries it as ``R_gate``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - cell
+     - area (um^2)
+     - figure of its own configuration (extracted, tt / ss_cold / ff_cold)
+   * - pf_transconductor
+     - 307.2
+     - replica ratio error +0.05 / -0.03 / +0.17%
+   * - pf_switch_pair
+     - 87.0
+     - gate capacitance difference 0.14%, drain difference 0.04% at tt
+   * - pf_lo_driver
+     - 97.6
+     - worst 10-90% edge 48.1 / 65.4 / 35.1 ps

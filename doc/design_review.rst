@@ -306,7 +306,7 @@ at tt, and the LO input stages took 0.41 of its IF output noise.
      - pair_balance held both gates at vdd - 0.5 V while the gates cross at 1.68 V at tt. Two comments of
        ``pf_lo_input`` were wrong. pf_bias XM2 sat 80 mV above its saturation voltage at ss_cold, and the
        comparator's tail carried 88.6 uA.
-     - pair_balance holds the gates at vdd - 0.1 V, where the running chain's gates cross (0.08 to 0.12 V below vdd
+     - pair_balance holds the gates at vdd - 0.13 V, where the running chain's gates cross (0.10 to 0.16 V below vdd
        over the corners). The comments were rewritten with the resized cell. The vbp diode XM3 is a low-threshold
        pfet at L = 2 um, which leaves XM2 0.5 V above its saturation voltage at ss_cold, and the comparator's tail
        follows it at L = 2 um: 100 uA at tt and 95 uA at ss_cold in an operating point with the IF pins near 0.58 V.

@@ -20,85 +20,92 @@ preamplified latch comparator, cancels the offset while the LO runs and the RF i
 
 ## Results
 
-The figures below come from the `signoff run signoff/puck_fold.toml` of the clean-clone CI run of commit 1ee0dc2,
+The figures below come from the `signoff run signoff/puck_fold.toml` of the clean-clone CI run of commit 693d258,
 read from its bench logs, at the four corners of the specification (tt; ss_cold: ss, 1.62 V, -40 C, high res and cap;
-ss_hot: ss, 1.62 V, 85 C, low; ff_cold: ff, 1.98 V, -40 C, high). That run ended SIGNOFF PASS on every configuration
-and took 24.7 minutes on 8 cores. pf_transconductor, pf_switch_pair and pf_lo_driver are simulated from their
-extracted layouts (capacitance only), the other cells from their schematics, with the top's wire estimates between
-cells. Every NF figure is an estimate from .noise folded through p(t).
+ss_hot: ss, 1.62 V, 85 C, low; ff_cold: ff, 1.98 V, -40 C, high). CIVERDICT pf_transconductor, pf_switch_pair and
+pf_lo_driver are simulated from their extracted layouts (capacitance only), the other cells from their schematics,
+with the top's wire estimates and M1's lumped gate resistance between cells. Every NF figure is an estimate from
+.noise folded through p(t) and through the LO chain's switching windows.
 
 | row | limit | tt | worst | worst at | source |
 |---|---|---|---|---|---|
-| conversion gain | >= 8 dB | 22.94 dB | 20.89 dB | ss_hot | extracted core |
-| IF roll-off, 100 MHz less 50 MHz | within +-3 dB | -0.81 dB | -1.06 dB | ss_cold | extracted core |
-| S11 at 2.45 GHz, LO running | <= -8 dB | -33.7 dB | -18.3 dB | ff_cold | extracted core |
-| SSB NF (estimate) | <= 17 dB (12 dB at tt, stretch) | 8.60 dB | 10.10 dB | ss_hot | extracted core, through the model |
-| IF offset after calibration, 8 mismatch samples a corner | <= 10 mV | 2.78 mV | 3.08 mV | ss_cold sample 6 | extracted core |
-| IF offset at code 0, reported | none | 6.64 mV | 13.5 mV | ss_cold sample 7 | extracted core |
-| power, DAC at full scale, IREF included | <= 16 mW | 10.56 mW | | | extracted core |
-| model CVG less transistor CVG | within +-1 dB | -0.19 dB | -0.48 dB | ss_hot | model and extracted core |
-| whole circuit calibrates, then converts | >= 8 dB | 22.91 dB | 20.85 dB | ss_hot sample 7 | extracted core |
-| late LO, calibration at ss_cold, 4 samples | <= 10 mV | | 1.17 mV | ss_cold sample 4 | extracted core |
-| LO start-up after the supply ramp | <= 100 ns | 3.6 ns | 5.2 ns | ss_cold | extracted core |
-| phase margin of the LO input's self-bias loop | >= 60 deg | 93.9 deg | 87.0 deg | ss_cold | extracted core |
-| CVG at 0.4 V of LO less CVG at 0.2 V | within +-1 dB | -0.01 dB | -0.03 dB | ff_cold | extracted core |
+| conversion gain | >= 8 dB (target 23.5 dB at tt, 21 dB) | 23.57 dB | 21.46 dB | ss_hot | extracted core |
+| IF roll-off, 100 MHz less 50 MHz | within +-3 dB | -0.77 dB | -1.02 dB | ss_cold | extracted core |
+| S11 at 2.45 GHz, LO running | <= -8 dB (target -15 dB) | -23.4 dB | -15.5 dB | ff_cold | extracted core |
+| SSB NF (estimate) | <= 17 dB (12 dB at tt, stretch; target 7.0 dB at tt, 8.5 dB) | 6.56 dB | 7.53 dB | ss_hot | extracted core, through the model |
+| LO input stages and driver, share of the IF output noise (estimate) | target <= 0.15 | 0.101 | 0.171 (missed) | ss_hot | extracted core, through the model |
+| IF offset after calibration, 8 mismatch samples a corner | <= 10 mV | 1.44 mV | 2.06 mV | ss_cold sample 5 | extracted core |
+| IF offset at code 0, reported | none | 7.52 mV | 12.25 mV | ss_cold sample 3 | extracted core |
+| power, DAC at full scale, IREF included | <= 16 mW (target 12 mW) at tt | 11.88 mW | 15.30 mW | ff_cold, reported | extracted core |
+| model CVG less transistor CVG | within +-1 dB (target 0.5 dB) | +0.10 dB | +0.32 dB | ff_cold | model and extracted core |
+| whole circuit calibrates, then converts | >= 8 dB | 23.52 dB | 21.43 dB | ss_hot | extracted core |
+| late LO, calibration at ss_cold, 4 samples | <= 10 mV | | 1.95 mV | ss_cold sample 4 | extracted core |
+| LO start-up after the supply ramp | <= 100 ns | 4.0 ns | 5.6 ns | ss_cold | extracted core |
+| phase margin of the LO input's self-bias loop | >= 60 deg | 95.6 deg | 89.3 deg | ss_cold | extracted core |
+| CVG at 0.4 V of LO less CVG at 0.2 V | within +-1 dB | -0.03 dB | -0.04 dB | ff_cold | extracted core |
 | model samples within 10 mV after calibration | >= 0.999 | 1.0000 | 1.0000 | every corner | model |
 
-The rows of the logic (RTL bench, reset test, slack and routing of pf_cal) are met in the same run: no failure and no
-unknown output, setup slack 4.65 ns, hold slack 0.081 ns and no routing violation.
+The targets in brackets are project rows of the revision that made the LO chain quieter, added M1's gate resistance
+and redrew the transconductor. Every one is met except the LO chain's share of the output noise at ss_cold (0.163)
+and ss_hot (0.171), which stands in `signoff/pending` after three recorded attempts. The rows of the logic (RTL
+bench, reset test, slack and routing of pf_cal) are met in the same run: no failure and no unknown output, setup
+slack 4.65 ns, hold slack 0.081 ns and no routing violation.
+
+The NF estimate is known to read the LO terms low. A time-domain noise run of the whole mixer at tt (`make tdnoise`,
+`tdnoise/results.md`) found the first LO stage's and the driver's terms TDRATIO times the estimate's, while the mid
+and out stages agree. TDNF
 
 ### The model
 
 The model in `model/` holds the mixer's equations, and its parameters come from block runs of the same netlists at
-the same corner. Its conversion gain is |c1| |Gm_port| |Z_IF| A_f (error against the transistors -0.19, -0.35,
--0.48 and +0.11 dB at tt, ss_cold, ss_hot and ff_cold). The other model benches of the same run print:
+the same corner. Its conversion gain is |c1| |Gm_port| |Z_IF| A_f, with Gm_port from an AC run whose switch gates
+are held through pf_lo_driver, c1 referred to the RF current in the pair's own channels and the followers' gain A_f
+from the same RF-tone run (error against the transistors +0.10, -0.06, -0.01 and +0.32 dB at tt, ss_cold, ss_hot and
+ff_cold). The other model benches of the same run print:
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| raw offset sigma, 10,000 model samples (mV) | 4.60 | 8.71 | 5.60 | 4.46 |
-| raw offset spread of the 8 transistor samples, standard deviation (mV) | 3.66 | 7.45 | 4.72 | 2.77 |
-| offset after calibration, worst of 10,000 model samples (mV) | 4.11 | 4.32 | 4.55 | 4.30 |
-| offset after calibration, 99.9th percentile (mV) | 3.48 | 3.55 | 3.52 | 3.11 |
+| raw offset sigma, 10,000 model samples (mV) | 3.12 | 5.34 | 3.21 | 3.19 |
+| offset after calibration, worst of 10,000 model samples (mV) | 3.22 | 3.60 | 3.50 | 3.14 |
+| offset after calibration, 99.9th percentile (mV) | 2.87 | 3.08 | 2.96 | 2.77 |
 | share within 10 mV / within 5 mV | 1.0000 / 1.0000 | 1.0000 / 1.0000 | 1.0000 / 1.0000 | 1.0000 / 1.0000 |
-| DAC LSB at the pins (mV) | 1.63 | 1.76 | 1.48 | 1.51 |
-| comparator offset sigma, input-referred (mV) | 0.76 | 0.73 | 0.82 | 0.72 |
-| IIP3, from the two-tone block run (dBm) | -10.28 | -11.13 | -10.81 | -11.53 |
-| IIP3, from the single-tone cubic (dBm) | -9.15 | -9.70 | -9.72 | -10.63 |
-| input 1 dB compression (dBm) | -19.05 | -19.75 | -19.55 | -20.52 |
-| NF estimate share of the LO input stages | 0.41 | 0.30 | 0.51 | 0.29 |
+| DAC LSB at the pins, both switches held on (mV) | 1.63 | 1.76 | 1.48 | 1.50 |
+| comparator offset sigma, input-referred (mV) | 0.60 | 0.58 | 0.63 | 0.57 |
+| IIP3, from the two-tone block run (dBm) | -12.23 | -12.72 | -11.91 | -12.49 |
+| input 1 dB compression (dBm) | -19.56 | -20.45 | -20.11 | -21.26 |
+| blocker loss, -20 dBm 20 MHz away (dB) | 1.89 | 2.36 | 2.18 | 2.94 |
 
-The largest term of the raw offset is the duty mismatch of the LO chain at the switch gates (3.7 to 8.1 mV sigma),
-then the switches' threshold mismatch (2.3 to 3.2 mV). The transistor spread is the standard deviation of 8 signed
-samples, so it is known to about 25%. The RTL bench (`tests/rtl/pf_cal_tb.sv`) takes its DAC steps, range and
-comparator offset from the model's parameters at ss_cold (`tests/rtl/pf_cal_model.svh`, generated by
-`model/rtl_include.py`) and runs 2,000 seeded searches across the range and beyond it.
+The largest terms of the raw offset are the duty mismatch of the LO chain at the switch gates (1.6 to 4.6 mV sigma)
+and the switches' threshold mismatch (1.8 to 2.6 mV). The wider first LO stage halved the duty term at tt. The RTL
+bench (`tests/rtl/pf_cal_tb.sv`) takes its DAC steps, range and comparator offset from the model's parameters at
+ss_cold (`tests/rtl/pf_cal_model.svh`, generated by `model/rtl_include.py` from the same circuit) and runs 2,000
+seeded searches across the range and beyond it.
 
-The model's linearity is checked on transistors at tt by `make linearity` (commit 215692d, recorded in
+The model's linearity was last checked on transistors at tt by `make linearity` before the revision (commit 215692d,
 `linearity/results.md`): two-tone IIP3 -10.45 dBm against the model's -10.28 dBm, input 1 dB compression -18.88
-against -19.05 dBm, and 1.53 dB of gain lost under a -20 dBm blocker 20 MHz away against the model's 1.67 dB, each
-within the 1 dB the project holds the model to. The model's IIP3 comes from a two-tone block run of the front end,
-the pair and the LO chain, because the single-tone cubic, which still sets the compression and the blocker, read
-IIP3 1.3 dB high (commit 2faa87e of the same record, and the design failures).
+against -19.05 dBm, and 1.53 dB of gain lost under a -20 dBm blocker against 1.67 dB. It was not rerun on the
+revised design, whose smaller source coil (0.15 against 0.3 nH) costs about 1 dB of IIP3 in the model.
 
 Monitors of the CI run, printed by the noise bench from its commutation run with the IF load on the drains: the least
-sum of the two switches' channel currents over an LO period is 0.76 of M1's current at tt and 0.74 at ss_cold (budget
-0.5), and the least margin of M1's drain above its saturation voltage is 0.62 V at tt and 0.43 V at ss_hot (budget
+sum of the two switches' channel currents over an LO period is 0.61 of M1's current at tt and 0.65 at ss_cold (budget
+0.5), and the least margin of M1's drain above its saturation voltage is 0.58 V at tt and 0.39 V at ss_hot (budget
 0.1 V).
 
 ### Runs outside CI
 
 The crossings of the specification's ranges outside the four corners (ss and ff hot at low supply with high res, ss
 cold at low supply with low res, ff cold at high supply with low res, sf and fs) are run by `make crossings`, which
-records its results in `crossings/results.md`. Its run at commit 1ee0dc2 (extracted core, no mismatch) met every row
-in all 42 runs. Its lowest conversion gain was 22.11 dB (ss cold, low res), its worst S11 -25.2 dB (ff hot, high
-res), its highest NF estimate 9.93 dB (ss hot, high res, with the LO input stages' jitter term), its least IF pin
-with full-scale trim 0.542 V (ss hot, high res, budget 0.35 V) and its least phase margin 85.5 deg (ss cold, low
-res).
+records its results in `crossings/results.md`. CROSSINGS
 
-`make operating` (commit 5d73b9e, `operating/results.md`, extracted core) converts at both band edges with the LO
-50 MHz above the RF: CVG within -0.21 to +0.29 dB of the 2.45 GHz figure at every corner, and S11 at most -13.1 dB
-(2.400 GHz at ss_hot). With the LO at 0.8 V a side the gain moves by at most 0.05 dB, and IREF 10% low or high moves
-it by -0.29 and +0.25 dB at tt.
+`make operating` (commit 5d73b9e, `operating/results.md`, extracted core) was run before the revision and not
+repeated. It converted at both band edges with the LO 50 MHz above the RF, with CVG within -0.21 to +0.29 dB of the
+2.45 GHz figure at every corner and S11 at most -13.1 dB (2.400 GHz at ss_hot). With the LO at 0.8 V a side the gain
+moved by at most 0.05 dB, and IREF 10% low or high moved it by -0.29 and +0.25 dB at tt.
+
+`make tdnoise` injects seeded white noise currents, with each device's own drain density along the running
+transient, into one group of the LO chain's devices at a time in a transient of the whole mixer at tt, and sets the
+IF noise density at the pins beside the estimate's term for the same group (`tdnoise/results.md`, about 45 CPU
+minutes).
 
 The datasheet, `doc/datasheet.rst`, is the IP's reference manual: pins, operating conditions, electrical
 characteristics over the corners, the calibration sequence and the plots.
@@ -139,6 +146,7 @@ Longer runs outside CI, each of which writes its own record and leaves it unchan
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges | `crossings/results.md` |
 | `make operating` | conversion at the band edges, with the LO at 0.8 V a side, and with IREF 10% off | `operating/results.md` |
 | `make linearity` | two-tone IIP3, the 1 dB compression sweep and a -20 dBm blocker at tt, beside the model | `linearity/results.md` |
+| `make tdnoise` | seeded time-domain noise of the LO chain's device groups at tt, beside the NF estimate's terms | `tdnoise/results.md` |
 
 ## Layout
 
@@ -169,8 +177,11 @@ Each drawn cell has a configuration of kind analog with DRC, LVS, extraction and
 | `signoff/pf_switch_pair.toml` | lo_p against lo_n gate capacitance, ifp_int against ifn_int drain capacitance, gates where the running chain's gates cross | within 1% each | tt, ss_cold, ff_cold |
 | `signoff/pf_lo_driver.toml` | 10-90% edge at the drawn switch gates, driven by the two pf_lo_input cells from the bench LO | 100 ps (tt, ff_cold), 150 ps (ss_cold) | tt, ss_cold, ff_cold |
 
-LAYOUTFIGURES The switch pair's configuration holds the planted layout fault, a finger pair of lo_p drawn with its
-gate heads on the lo_n side, which LVS catches.
+Figures of these configurations in the clean-clone CI run of commit 693d258, on the extracted cells: the replica ratio
+error is at most 0.17% (ff_cold; +0.05% at tt), the gate capacitance difference 0.14% and the drain difference 0.04%,
+and the worst edge 48.1 ps at tt, 65.4 ps at ss_cold and 35.1 ps at ff_cold. The cells' areas are 307.2 um^2
+(pf_transconductor), 87.0 um^2 (pf_switch_pair) and 97.6 um^2 (pf_lo_driver). The switch pair's configuration holds
+the planted layout fault, a finger pair of lo_p drawn with its gate heads on the lo_n side, which LVS catches.
 
 ## Layout of the project
 
@@ -182,7 +193,7 @@ gate heads on the lo_n side, which LVS catches.
 | `benches/` | the decks and command benches that sign-off runs, with their measurement scripts in `benches/post/` |
 | `benches/blocks/` | block testbenches used while sizing |
 | `model/` | the mixer's equations: conversion gain (`mixer.py`), the folding sum (`fold.py`), the NF estimate (`noise.py`), offset and calibration (`offset.py`), linearity (`linearity.py`) and the RTL bench's include (`rtl_include.py`) |
-| `operating/`, `linearity/`, `crossings/` | runs outside CI and their records |
+| `operating/`, `linearity/`, `crossings/`, `tdnoise/` | runs outside CI and their records |
 | `measure/` | Fourier, offset, phase-margin and start-up measurements shared by the benches |
 | `gmid/` | gm/ID tables of the kit devices and their generator |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
