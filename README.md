@@ -194,7 +194,7 @@ the planted layout fault, a finger pair of lo_p drawn with its gate heads on the
 | `benches/blocks/` | block testbenches used while sizing |
 | `model/` | the mixer's equations: conversion gain (`mixer.py`), the folding sum (`fold.py`), the NF estimate (`noise.py`), offset and calibration (`offset.py`), linearity (`linearity.py`) and the RTL bench's include (`rtl_include.py`) |
 | `operating/`, `linearity/`, `crossings/`, `tdnoise/` | runs outside CI and their records |
-| `measure/` | Fourier, offset, phase-margin and start-up measurements shared by the benches |
+| `measure/` | Fourier, offset, phase-margin and start-up measurements shared by the benches, and the sweeps' set-up checks |
 | `gmid/` | gm/ID tables of the kit devices and their generator |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, the RTL bench, test cases and planted faults |
