@@ -243,20 +243,27 @@ at tt, and the LO input stages took 0.41 of its IF output noise.
        every sideband k f_LO +- f_IF up to the 15th harmonic, so its low-frequency part counts through the weight's
        mean. The first stage's spectrum comes from .noise with its own loop closed. The switching stages and the
        driver take their own devices' noise current over each edge, whose charge over the edge's span moves the edge.
-       The circuit was changed too: the first stage is four times wider behind a 1.9 pF coupling capacitor and an
-       11 kohm feedback resistor. TDRESULT
+       The circuit was changed too: the first stage is 2.25 times wider behind a 1.08 pF coupling capacitor and an
+       11 kohm feedback resistor, and the mid and out stages and the driver's nfet are wider, within 12 mW at tt.
+       TDRESULT
      - Tests of known answers in ``tests/test_noise.py`` (a white spectrum gives the old form, a 1/f^2 spectrum its
        closed form, swapped phases change nothing, a factor of 2 in the window is caught, garbled input fails).
        Bench ``noise`` at every corner prints the estimate (rows ``noise_figure``, ``noise_target_typical``,
        ``noise_target``), the old form beside it (``nf_ssb_white_db``), each stage's share and ``share_lo_chain``
-       (row ``lo_chain_share``). ``make tdnoise`` runs the time-domain check at tt and records it. NFFIGURES
+       (row ``lo_chain_share``). ``make tdnoise`` runs the time-domain check at tt and records it.
+       In the clean-clone CI run of commit 693d258 the estimate reads 6.56, 6.06, 7.53 and 6.61 dB at tt, ss_cold,
+       ss_hot and ff_cold (the white form 7.80, 6.19, 8.89 and 7.16 dB), and the LO chain's share 0.101, 0.163,
+       0.171 and 0.132. The share misses 0.15 at ss_cold and ss_hot and stands in ``signoff/pending``.
    * - R3-2
      - moderate
      - The lo_edges row drove pf_lo_driver from an inv_8 with an ideal 50% pulse, so it read 48 ps at tt and 60 ps
        at ss_cold, where the real chain gives 58 to 68 ps and 75 to 91 ps.
      - The bench drives the drawn driver from the two ``pf_lo_input`` cells (schematics) with the bench LO, 0.4 V a
        side behind 50 ohm, and loads the gates with the pair and the top's wire estimates.
-     - Rows ``lo_edge_typical`` and ``lo_edge_slow`` of the driver's analog configuration. EDGEFIGURES
+     - Rows ``lo_edge_typical`` and ``lo_edge_slow`` of the driver's analog configuration.
+       With the driver's resized devices the edges read 48.1, 65.4 and 35.1 ps at tt, ss_cold and ff_cold
+       (clean-clone CI run of commit 693d258). The first run of the new bench, before that resizing, read 61.5,
+       74.1 and 46.6 ps.
    * - R3-3
      - moderate
      - M1's gate resistance was in no row. By the finger geometry it is near 3 ohm, and in series with the 50 ohm
@@ -271,7 +278,10 @@ at tt, and the LO input stages took 0.41 of its IF output noise.
        more on the extracted core at tt with the LO running: Lg 17.5 to 18 nH, Ls 0.3 to 0.15 nH.
      - Rows ``input_match``, ``match_target`` (S11 at most -15 dB), ``conversion_gain``, ``gain_target_typical``
        and ``gain_target`` (bench ``conversion``) and every noise row, since the front end of the block runs reads
-       the resistor. Tests of ``gate_resistance`` in ``tests/test_blockruns.py``. GATEFIGURES
+       the resistor. Tests of ``gate_resistance`` in ``tests/test_blockruns.py``.
+       At the old coils the resistor cost 0.44 dB of CVG at tt. With the retuned coils the clean-clone CI run of
+       commit 693d258 reads S11 -23.4 dB at tt and -15.5 dB at ff_cold, and CVG 23.57 dB at tt and 21.46 dB at
+       ss_hot.
    * - R3-4
      - moderate
      - The calibration raises done with nothing to calibrate: with the LO at 0.1 V a side at ss_cold, done rises at

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Time-domain noise of the whole mixer from the LO chain's devices, one group at a time, through seeded PWL noise
+"""Time-domain noise of the whole mixer from the LO chain's devices, one group at a time, through seeded noise
 currents across each device's channel.
 
 ngspice devices are silent in a transient, so each device's drain noise is tabled from .noise over the voltages that
@@ -225,7 +225,7 @@ set num_threads=1
 
 
 def densities(found, table, nets, axes, tables, times):
-    """Each group's noise currents on the PWL grid, one source for each pair of channel ends, as
+    """Each group's noise currents on the noise grid, one source for each pair of channel ends, as
     {group: [(from, to, density)]}."""
     voltages = {net: np.interp(times, table["time"], table[f"v({net})"]) for net in nets}
     groups = {}

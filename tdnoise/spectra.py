@@ -1,4 +1,4 @@
-"""Seeded noise records for PWL sources and the density of a time-domain response over a band."""
+"""Seeded noise records for filesource inputs and the density of a time-domain response over a band."""
 import math
 
 import numpy as np
