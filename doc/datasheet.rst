@@ -414,7 +414,13 @@ design aims for at ss_cold and ss_hot, and stands in ``signoff/pending``.
 
 The estimate's LO terms were checked against a time-domain run of the whole mixer at tt (``make tdnoise``,
 ``tdnoise/results.md``), which injects seeded white noise currents with each device's own drain density along the
-running transient, one group of devices at a time. TDNOTE
+running transient, one group of devices at a time. At tt, on the final circuit (commit 86849f8), the time-domain
+densities over 20 to 90 MHz were 3.0 times the estimate's term for the first stage, 1.03 for the mid stage, 1.56 for
+the out stage and 5.1 for the driver, with standard errors of 0.13 to 0.29 of each figure. With those four densities
+in place of the estimate's terms the NF at tt would be 7.10 dB instead of 6.56 dB, and the LO chain's share 0.21
+instead of 0.10. The estimate therefore lies 0.54 dB under the time-domain run, just outside the 0.5 dB that the
+design review asks for, and the two LO terms that it reads low are listed with their causes in the design failures.
+
 Commutation function
 --------------------
 

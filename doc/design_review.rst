@@ -245,7 +245,10 @@ at tt, and the LO input stages took 0.41 of its IF output noise.
        driver take their own devices' noise current over each edge, whose charge over the edge's span moves the edge.
        The circuit was changed too: the first stage is 2.25 times wider behind a 1.08 pF coupling capacitor and an
        11 kohm feedback resistor, and the mid and out stages and the driver's nfet are wider, within 12 mW at tt.
-       TDRESULT
+       ``make tdnoise`` at tt on the final circuit (commit 86849f8) found the first stage's and the driver's terms
+       3.0 and 5.1 times low, the out stage's 1.56 times and the mid stage's right. With its densities the NF at tt
+       would be 7.10 dB against the estimate's 6.56 dB, 0.54 dB apart, so the 0.5 dB agreement is not reached and
+       stands in ``signoff/pending``.
      - Tests of known answers in ``tests/test_noise.py`` (a white spectrum gives the old form, a 1/f^2 spectrum its
        closed form, swapped phases change nothing, a factor of 2 in the window is caught, garbled input fails).
        Bench ``noise`` at every corner prints the estimate (rows ``noise_figure``, ``noise_target_typical``,

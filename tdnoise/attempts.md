@@ -2,7 +2,8 @@
 
 Each row compares the time-domain density of one device group (band 20 to 90 MHz, four seeds, standard error about
 0.15 of the figure) with the estimate's term for the same group without the LO chain's flicker noise, which the
-time-domain run does not inject. All figures are at tt on the extracted core (pf_transconductor, pf_switch_pair and
+time-domain run does not inject. All figures are at tt, on the LO chain as it stood at commit 7b47008 before its last
+resizing, on the extracted core (pf_transconductor, pf_switch_pair and
 pf_lo_driver extracted, the other cells from their schematics). The estimate's figures come from
 `signoff sim signoff/puck_fold.toml noise --corner tt`, the time-domain figures from `make tdnoise`.
 
