@@ -20,12 +20,14 @@ preamplified latch comparator, cancels the offset while the LO runs and the RF i
 
 ## Results
 
-The figures below come from the `signoff run signoff/puck_fold.toml` of the clean-clone CI run of commit 693d258,
-read from its bench logs, at the four corners of the specification (tt; ss_cold: ss, 1.62 V, -40 C, high res and cap;
-ss_hot: ss, 1.62 V, 85 C, low; ff_cold: ff, 1.98 V, -40 C, high). CIVERDICT pf_transconductor, pf_switch_pair and
-pf_lo_driver are simulated from their extracted layouts (capacitance only), the other cells from their schematics,
-with the top's wire estimates and M1's lumped gate resistance between cells. Every NF figure is an estimate from
-.noise folded through p(t) and through the LO chain's switching windows.
+The figures below come from the `signoff run signoff/puck_fold.toml` of the clean-clone CI run of commit 693d258, read
+from its bench logs, at the four corners of the specification (tt; ss_cold: ss, 1.62 V, -40 C, high res and cap;
+ss_hot: ss, 1.62 V, 85 C, low; ff_cold: ff, 1.98 V, -40 C, high). That run ended SIGNOFF PASS on the three drawn
+cells' configurations and SIGNOFF OPEN on the main one, whose only failed item is the LO chain's share in
+`signoff/pending`, and took 31 minutes on 8 cores shared with the crossing and time-domain runs. pf_transconductor,
+pf_switch_pair and pf_lo_driver are simulated from their extracted layouts (capacitance only), the other cells from
+their schematics, with the top's wire estimates and M1's lumped gate resistance between cells. Every NF figure is an
+estimate from .noise folded through p(t) and through the LO chain's switching windows.
 
 | row | limit | tt | worst | worst at | source |
 |---|---|---|---|---|---|
@@ -96,7 +98,13 @@ sum of the two switches' channel currents over an LO period is 0.61 of M1's curr
 
 The crossings of the specification's ranges outside the four corners (ss and ff hot at low supply with high res, ss
 cold at low supply with low res, ff cold at high supply with low res, sf and fs) are run by `make crossings`, which
-records its results in `crossings/results.md`. CROSSINGS
+records its results in `crossings/results.md`. Its run at commit 693d258 (extracted core, no mismatch) met every row
+of the specification in all 42 runs. 8 runs printed a miss of a project target: the three set at typical alone
+(CVG 23.5 dB, NF 7.0 dB, power 12 mW), which the crossings judge at their own corners, and the LO chain's share
+(0.154 at ss cold with low res, 0.177 at ss hot with high res, 0.268 at ff hot at 1.62 V with high res). Its lowest
+conversion gain was 22.63 dB and its highest NF estimate 8.50 dB (both ff hot, high res), its worst S11 -20.9 dB
+(ff cold, low res), its least IF pin with full-scale trim 0.525 V (ss hot, high res, budget 0.35 V), its highest
+power 15.57 mW (ff cold at 1.98 V, low res) and its least phase margin 88.6 deg (ss cold, low res).
 
 `make operating` (commit 5d73b9e, `operating/results.md`, extracted core) was run before the revision and not
 repeated. It converted at both band edges with the LO 50 MHz above the RF, with CVG within -0.21 to +0.29 dB of the
