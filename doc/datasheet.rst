@@ -445,16 +445,17 @@ shows the first polarity. Each decision takes four cycles, three to settle after
 Done rises 35 cycles after start, and the code is then held. Raise start only with the LO running and the RF input
 quiet, and give the LO at least the start count to reach full swing.
 
-The plot is the system bench at tt, mismatch sample 4, of the same CI run, drawn by ``doc/plot_system.py``. The
-supply ramps for 10 ns, rst_n rises at 12 ns and start at 15 ns. The offset at code 0 is -2.78 mV. The trials at
-codes 16, 8, 4 and 2 cross zero and are dropped, and so is code 1 at about -1 mV, so the search ends at code 0 and
-done rises at 365 ns. From 405 ns a 1 mV tone at 2.45 GHz shows at the IF as a 50 MHz wave. Over the 32 samples of
-that run the offset after calibration was 0.13 to 3.08 mV. With the LO and start 100 ns late at ss_cold (bench
-``system_late_lo``, 4 samples), done rises at 465 ns and the offset after calibration is at most 1.17 mV.
+The plot is the system bench at tt, mismatch sample 4, of the clean-clone CI run of commit 693d258, drawn by
+``doc/plot_system.py``. The supply ramps for 10 ns, rst_n rises at 12 ns and start at 15 ns. The offset at code 0 is
+-2.09 mV. The trials at codes 16, 8, 4 and 2 cross zero and are dropped, and code 1 keeps the first polarity, so the
+search ends at code -1 with -0.26 mV left, and done rises at 365 ns. From 405 ns a 1 mV tone at 2.45 GHz shows at
+the IF as a 50 MHz wave. Over the 32 samples of that run the offset after calibration was 0.06 to 2.06 mV. With the
+LO and start 100 ns late at ss_cold (bench ``system_late_lo``, 4 samples), the offset after calibration is at most
+1.95 mV.
 
 The model repeats the search over 10,000 samples at each corner (bench ``offset_model``), with the DAC's LSB and unit
 mismatch, the comparator's offset and noise and the settling before each strobe from block runs at the corner. Every
-sample ends within 10 mV, and the worst within 4.6 mV.
+sample ends within 10 mV, and the worst within 3.6 mV.
 
 Drawn cells
 -----------

@@ -84,8 +84,9 @@ as a make target is recorded outside CI.
      - Trip points and final skew chosen together so that the switches keep overlapping at every corner, judged on
        the waveform, with the LO path run at sf and fs outside CI.
      - Monitor ``least_switch_share`` of bench ``noise``, and the sf and fs runs of ``make crossings`` (extracted
-       core, commit 1ee0dc2, recorded in ``crossings/results.md``): least switch share 0.75 at sf and 0.78 at fs,
-       every row met at both. The schematic run of commit 1582f99 had read 0.63 and 0.65.
+       core, commit 693d258, read from the runs' bench logs, because the record keeps only the first figures of each
+       summary line): least switch share 0.63 at sf and 0.58 at fs, every row of the specification met at both. The
+       run of commit 1ee0dc2, before the LO chain's revision, had read 0.75 and 0.78.
    * - DR-10
      - moderate
      - With full-scale trim on one side, at ss_cold that IF node drops 0.60 V and its follower output falls below the
@@ -94,8 +95,8 @@ as a make target is recorded outside CI.
        at 0.35 V or more.
      - ``benches/blocks/dac.sp`` (drop at full scale) and the power bench, which prints ``if_node_least_v`` and
        ``if_pin_least_v`` with full-scale trim. In the ss, 85 C, 1.62 V, high res and cap run of ``make crossings``
-       (extracted core, commit 1ee0dc2, recorded in ``crossings/results.md``) the least IF pin was 0.542 V against
-       the 0.35 V budget, and the least IF node 1.234 V.
+       (extracted core, commit 693d258, recorded in ``crossings/results.md``) the least IF pin was 0.525 V against
+       the 0.35 V budget, and the least IF node 1.213 V.
    * - DR-11
      - moderate
      - 100 mV of differential LO ripple at the pins asks 0.86 mA of C_L dv/dt from a 0.5 mA follower sink, which
