@@ -135,10 +135,10 @@ Operating conditions
 --------------------
 
 Each condition below was run on the whole mixer with the drawn core extracted. The runs are named beside each
-figure: the clean-clone CI run of commit 693d258 (``signoff run``, four corners) and ``make crossings`` of the same circuit (``crossings/results.md``).
-``make operating`` (commit 5d73b9e, ``operating/results.md``) and ``make linearity`` (commit 215692d,
-``linearity/results.md``) were run on the design before its last revision (smaller first LO stage and driver, no
-gate resistance, earlier coils) and were not repeated; their figures are marked so.
+figure: the clean-clone CI run of commit 693d258 (``signoff run``, four corners) and ``make crossings`` of the same
+circuit (``crossings/results.md``). ``make operating`` (commit 5d73b9e, ``operating/results.md``) and ``make
+linearity`` (commit 215692d, ``linearity/results.md``) were run on the design before its last revision (smaller
+first LO stage and driver, no gate resistance, earlier coils) and were not repeated; their figures are marked so.
 
 .. list-table::
    :header-rows: 1
@@ -184,10 +184,10 @@ Electrical characteristics
 --------------------------
 
 Over the four corners of the specification: tt; ss_cold (ss, 1.62 V, -40 C, high res and cap); ss_hot (ss, 1.62 V,
-85 C, low res and cap); ff_cold (ff, 1.98 V, -40 C, high res and cap). Unless a row says otherwise, each figure comes
-from the clean-clone CI run of commit 693d258, with the RF tone at 1 mV available (-50 dBm), the LO at 0.4 V a side, the IF at 50 MHz and the DAC at
-code 0. CVG is the differential IF voltage at the pins over the available RF voltage; the figure referred to the
-source's EMF is 6.02 dB lower.
+85 C, low res and cap); ff_cold (ff, 1.98 V, -40 C, high res and cap). Unless a row says otherwise, each figure
+comes from the clean-clone CI run of commit 693d258, with the RF tone at 1 mV available (-50 dBm), the LO at 0.4 V a
+side, the IF at 50 MHz and the DAC at code 0. CVG is the differential IF voltage at the pins over the available RF
+voltage; the figure referred to the source's EMF is 6.02 dB lower.
 
 .. list-table::
    :header-rows: 1

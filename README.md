@@ -54,9 +54,9 @@ bench, reset test, slack and routing of pf_cal) are met in the same run: no fail
 slack 4.65 ns, hold slack 0.081 ns and no routing violation.
 
 The NF estimate is known to read the LO terms low. A time-domain noise run of the whole mixer at tt (`make tdnoise`,
-`tdnoise/results.md`) found the first LO stage's and the driver's terms 3.0 and 5.1 times the estimate's, the out stage's 1.56 times and
-the mid stage's equal to it. With the time-domain terms the NF at tt would be 7.10 dB instead of 6.56 dB, over the
-7.0 dB target, and the LO chain's share 0.21.
+`tdnoise/results.md`) found the first LO stage's and the driver's terms 3.0 and 5.1 times the estimate's, the out
+stage's 1.56 times and the mid stage's equal to it. With the time-domain terms the NF at tt would be 7.10 dB instead
+of 6.56 dB, over the 7.0 dB target, and the LO chain's share 0.21.
 
 ### The model
 
