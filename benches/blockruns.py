@@ -450,13 +450,6 @@ def tone_factors(table, amplitude=TONE):
     }
 
 
-def converted_current(lo):
-    """c1 referred to M1's channel current, M1's RF current per volt of available RF, and the pair's IF current per
-    volt, from tone_run."""
-    factors = tone_run(lo)
-    return factors["c1_m1"], factors["gm_m1"], factors["if_current"]
-
-
 def switch_noise(lo, current, crossing):
     """Differential output noise current of the pair with both gates at the crossing, and one switch's gm there."""
     gm = " + ".join(f"abs({prefix}[gm])" for prefix in fingers("pf_switch_pair", "xsw", "lo_p", "ifp_int"))
@@ -484,6 +477,20 @@ print s_switch
     return value(log, "s_switch"), value(log, "gm_switch")
 
 
+def loaded_driver(current, inputs=("buf_p", "buf_n")):
+    """pf_lo_driver on the given inputs, driving the pair that carries M1's current, with the gates' wire estimates."""
+    return (f"Xdrv {inputs[0]} {inputs[1]} lo_p lo_n vdd 0 pf_lo_driver\nItail tail 0 {current}\n"
+            "Xsw tail lo_p lo_n vdd vdd 0 pf_switch_pair\n" + wires({"lo_p": "lo_p", "lo_n": "lo_n"}))
+
+
+def quiet_chain(gate_p, gate_n, current):
+    """Both pf_lo_input cells with their gate and feedback ports on the given nets and their LO ports on noiseless
+    50 ohm, driving the loaded driver."""
+    return (f"Rlop lop 0 50 noisy=0\nRlon lon 0 50 noisy=0\n"
+            f"Xlip lop {gate_p} {gate_p} buf_p vdd 0 pf_lo_input\nXlin lon {gate_n} {gate_n} buf_n vdd 0 pf_lo_input\n"
+            + loaded_driver(current))
+
+
 def driver_noise(crossing, current):
     """Differential noise voltage at the switch gates near the LO, with the driver held where its outputs cross and
     the pair carrying M1's current, so that its gates load the driver as they do at the crossing."""
@@ -492,10 +499,7 @@ Vdd vdd 0 {{vdd}}
 .param bias=0.9
 Vin_p in_p 0 dc {{bias}} ac 1
 Vin_n in_n 0 {{bias}}
-Xdrv in_p in_n lo_p lo_n vdd 0 pf_lo_driver
-Itail tail 0 {current}
-Xsw tail lo_p lo_n vdd vdd 0 pf_switch_pair
-{wires({"lo_p": "lo_p", "lo_n": "lo_n"})}.control
+{loaded_driver(current, ("in_p", "in_n"))}.control
 dc Vin_p 0 {os.environ['SIGNOFF_VDD']} 1m
 meas dc trip find v(in_p) when v(lo_p)={crossing}
 alterparam bias=$&trip
@@ -698,14 +702,7 @@ def lo_input_noise(crossing, current):
     body = f"""
 Vdd vdd 0 {{vdd}}
 Vhold hold 0 dc 0.9 ac 1
-Rlop lop 0 50 noisy=0
-Rlon lon 0 50 noisy=0
-Xlip lop hold hold buf_p vdd 0 pf_lo_input
-Xlin lon hold hold buf_n vdd 0 pf_lo_input
-Xdrv buf_p buf_n lo_p lo_n vdd 0 pf_lo_driver
-Itail tail 0 {current}
-Xsw tail lo_p lo_n vdd vdd 0 pf_switch_pair
-{wires({"lo_p": "lo_p", "lo_n": "lo_n"})}.option reltol=1e-6
+{quiet_chain("hold", "hold", current)}.option reltol=1e-6
 .control
 set num_threads=1
 dc Vhold 0 {os.environ['SIGNOFF_VDD']} 1m
@@ -890,15 +887,8 @@ def chain_spectra(name, current, pins, points, outputs):
 Vdd vdd 0 {{vdd}}
 Vnoise_in noise_in 0 dc 0 ac 1
 Rnoise_in noise_in 0 1k noisy=0
-Rlop lop 0 50 noisy=0
-Rlon lon 0 50 noisy=0
-Xlip lop gate_p gate_p buf_p vdd 0 pf_lo_input
-Xlin lon gate_n gate_n buf_n vdd 0 pf_lo_input
-Xdrv buf_p buf_n lo_p lo_n vdd 0 pf_lo_driver
-Itail tail 0 {current}
-Xsw tail lo_p lo_n vdd vdd 0 pf_switch_pair
-{newline.join(holds)}
-{wires({"lo_p": "lo_p", "lo_n": "lo_n"})}.control
+{quiet_chain("gate_p", "gate_n", current)}{newline.join(holds)}
+.control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames

@@ -24,7 +24,7 @@ def folder():
 
 def transfer(lo):
     """M1's channel current and the pair's differential IF current at the RF tone's frequencies, at each available
-    amplitude in LEVELS, with the input network, the loaded pair and the LO chain as in converted_current."""
+    amplitude in LEVELS, with the input network, the loaded pair and the LO chain as in tone_run."""
     groups = core_fingers()
     vectors = " ".join(f"{prefix}[id]" for group in groups.values() for prefix in group)
     difference = total(groups["p"]) + " - (" + total(groups["n"]) + ")"
