@@ -246,7 +246,7 @@ voltage; the figure referred to the source's EMF is 6.02 dB lower.
      - 11.88
      - 15.30
      - mW
-     - extracted core (``power``)
+     - extracted core (``power``); max is that of the four corners
    * - IF pin DC level at code 0
      - 0.57
      - 0.76
@@ -288,7 +288,7 @@ voltage; the figure referred to the source's EMF is 6.02 dB lower.
      - 3.12
      - 5.34
      - mV
-     - model, 10,000 samples (``offset_model``)
+     - model, 10,000 samples (``offset_model``); reads low against the transistor samples of bench ``system``
    * - offset after calibration, 99.9th percentile
      - 2.77
      - 2.87
@@ -326,16 +326,16 @@ voltage; the figure referred to the source's EMF is 6.02 dB lower.
      - dBm
      - model (``linearity``)
 
-Power is highest at ff_cold, where the self-biased first LO stages draw most, and the specification's 16 mW holds at
-typical. The worst offsets of the system bench are ss_cold sample 3 before calibration and ss_cold sample 5 after
-it. The DAC's step at the pins depends on the pair: the block runs hold both switches on, which loads the IF nodes
-differentially through the switches' output conductance, while with the LO running each drain sees one switch for
-most of the period. In schematic operating points at tt one LSB moves the pins by 1.62 mV with both switches on and
-by 1.93 and 1.97 mV with one switch on, and the system bench stepped about 1.8 mV a code. The model's LSB is
-therefore the smaller, pessimistic for the residual after calibration. The model's IIP3 comes from a two-tone block
-run of the front end, the pair and the LO chain at 5 mV a tone (-36 dBm), its compression from a single-tone cubic
-fitted from 1 to 30 mV. The last transistor figures, from ``make linearity`` before the revision, were -10.45 dBm
-IIP3 and -18.88 dBm input compression at tt.
+Of the four corners, power is highest at ff_cold. Fast devices at 85 C and 1.98 V draw more. The specification's 16 mW
+holds at typical. The worst offsets of the system bench are ss_cold sample 3 before calibration and ss_cold sample 5
+after it. The DAC's step at the pins depends on the pair: the block runs hold both switches on, which loads the IF
+nodes differentially through the switches' output conductance, while with the LO running each drain sees one switch
+for most of the period. In schematic operating points at tt one LSB moves the pins by 1.62 mV with both switches on
+and by 1.93 and 1.97 mV with one switch on, and the system bench stepped about 1.8 mV a code. The model's LSB is
+therefore the smaller, so its residual after calibration reads low. The model's IIP3 comes from a two-tone block run
+of the front end, the pair and the LO chain at 5 mV a tone (-36 dBm), its compression from a single-tone cubic fitted
+from 1 to 30 mV. The last transistor figures, from ``make linearity`` before the revision, were -10.45 dBm IIP3 and
+-18.88 dBm input compression at tt.
 
 Conversion gain against IF frequency
 ------------------------------------

@@ -337,6 +337,12 @@ at tt, and the LO input stages took 0.41 of its IF output noise.
        running each drain sees one switch most of the period (1.62 mV both on, 1.93 and 1.97 mV with one switch on,
        schematic operating points at tt).
      - The datasheet's operating conditions and electrical characteristics, from the CI run named there.
+   * - R3-9
+     - minor
+     - The datasheet's power maximum held over four corners only, its raw offset sigma was the model's alone, and it
+       called the model's smaller LSB pessimistic for the residual.
+     - Each statement narrowed or corrected.
+     - Text only, no run.
 
 Review of the bled-pair revision
 --------------------------------
