@@ -216,6 +216,12 @@ Changes after the first build
        The wire estimates of the drawn cells moved to the nets between cells in the top.
      - Row ``replica_tracking`` of the transconductor's analog configuration (M1 over replica within 2% of 17.5,
        resistance extracted). Every row of the main configuration simulates the split.
+   * - A-2
+     - minor
+     - The datasheet's power maximum held over four corners only, its raw offset sigma was the model's alone, and it
+       called the model's smaller LSB pessimistic for the residual.
+     - Each statement narrowed or corrected.
+     - Text only, no run.
 
 Review of the LO chain's noise
 ------------------------------
@@ -337,12 +343,6 @@ at tt, and the LO input stages took 0.41 of its IF output noise.
        running each drain sees one switch most of the period (1.62 mV both on, 1.93 and 1.97 mV with one switch on,
        schematic operating points at tt).
      - The datasheet's operating conditions and electrical characteristics, from the CI run named there.
-   * - R3-9
-     - minor
-     - The datasheet's power maximum held over four corners only, its raw offset sigma was the model's alone, and it
-       called the model's smaller LSB pessimistic for the residual.
-     - Each statement narrowed or corrected.
-     - Text only, no run.
 
 Review of the bled-pair revision
 --------------------------------
