@@ -388,3 +388,184 @@ first LO stage above took its place.
        56 to 75% of it, outside the 60 to 70% window, and the IF drop at ff_cold reaches 0.55 V against 0.45 V.
      - No bleeder was built.
      - Not built, so no run.
+
+Review of the modes revision
+----------------------------
+
+A reviewer read the revision of the plan that adds calibration modes and status against the landed circuit and
+logic, working each case by hand from the netlists and the logic. The plan was changed for each finding. None of the
+modes is built yet, so no finding below is covered by a run; each stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M-1
+     - serious
+     - ``lo_ok`` and ``bias_ok`` read at ``start``'s synchronised edge, about 40 ns after power-up, are still low
+       (``lo_ok`` may take 100 ns, and the late-LO case is later still), so a normal power-up would end at status 3
+       with code 0 and up to 12.25 mV of raw offset; a wake-up would wipe a valid code.
+     - The logic waits at the end of its start count, up to a time-out, for both synchronised flags, within the
+       140 ns before the first strobe. Status 3 restores the code held before the search.
+     - Not built yet (``review_M-1`` in ``signoff/pending``).
+   * - M-2
+     - serious
+     - An LO that stops just after the sign decision may keep ``lo_ok`` high until ``done`` rises, so the magnitude
+       bits decided on a stopped LO read valid.
+     - ``lo_ok`` is sampled through the search and for at least its fall time (200 ns) after the last strobe before
+       ``cal_valid`` rises.
+     - Not built yet (``review_M-2``).
+   * - M-3
+     - serious
+     - A held LO chain rests near vdd, mid-rail or vss depending on the corner, and a toggling gate peaks at vdd, so a
+       DC-coupled rectifier reads a chain held high as an LO.
+     - The detector is AC-coupled (series capacitor into a charge pump); held high, held low and mid-rail are cases
+       of its bench at every corner.
+     - Not built yet (``review_M-3``).
+   * - M-4
+     - moderate
+     - The limiting chain may still square the gates at 0.05 to 0.06 V a side at tt and ff_cold, so a row asking
+       ``lo_ok`` low at 0.05 V a side cannot be met.
+     - The low case is set on the gates' swing (below a third of vdd) and on a stopped LO, not on the input's
+       amplitude.
+     - Not built yet (``review_M-4``).
+   * - M-5
+     - serious
+     - A 3.5 us sequence (calibration, power-down, wake-up) costs about 19 minutes a run, and 8 samples at 4 corners
+       about 600 CPU minutes against about 180 for the whole CI.
+     - One run a corner without mismatch, power-down cut to 0.2 us; the held code's offset over mismatch follows from
+       the calibrated offset.
+     - Not built yet (``review_M-5``).
+
+Fourth review: the quieter LO chain and the redrawn transconductor
+------------------------------------------------------------------
+
+Two reviewers read the revision that resized the LO chain, added M1's gate resistance, retuned the coils and redrew
+pf_transconductor, the second with its own decks on the extracted core at commit 5e10009. No binding row fails at the
+four corners. Each finding stands in ``signoff/pending`` until its fix is built; the figures in the failing cases are
+the reviewers' runs, not the project's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R4-1
+     - serious
+     - The time-domain run at tt puts the first LO stage's term at 3.0 and the driver's at 5.1 times the estimate's,
+       so the tt NF is near 7.10 dB and the LO chain's share near 0.21, while the pending list called the share met
+       at tt and quoted the ratios of an earlier circuit.
+     - The pending text and the README's table give the built circuit's time-domain figures and mark the tt NF and
+       share as missed on them; the estimate's LO terms are brought within the time-domain run's error.
+     - The pending text now gives the built circuit's ratios; the README's table and the estimate are not mended
+       (``review_R4-1``, with ``review_R3-1``).
+   * - R4-2
+     - moderate
+     - The NF's denominator converts the source's RF voltage with the tone run's c1 while the numerator folds the
+       same source's noise through p(t)'s c1, so a noiseless mixer would show a floor of 0.40 dB at tt and 1.13 dB at
+       ff_cold.
+     - The source's noise at the RF and image sidebands converts exactly as the signal does; a model test with every
+       other noise set to zero gives the source's own fold.
+     - Not mended yet (``review_R4-2``).
+   * - R4-3
+     - moderate
+     - At ff_cold CVG falls 1.10 dB from 1 mV to -21 dBm, the datasheet's largest RF level; halving Ls cost 1.95 dB
+       of the model's IIP3 at tt, not the 1 dB the README says, and no two-tone run on transistors followed.
+     - The largest RF level from the worst corner's compression; ``make linearity`` rerun at tt and ff_cold on the
+       extracted core; the Ls-for-gain trade written down.
+     - Not mended yet (``review_R4-3``).
+   * - R4-4
+     - minor
+     - At 0.2 V of LO a side the power at tt is 12.42 mW, over the 12 mW target met at 0.4 V.
+     - The power row names its LO level, and the power at 0.2 V and 0.8 V a side is printed.
+     - Not mended yet (``review_R4-4``).
+   * - R4-5
+     - minor
+     - A design failure note gives the first LO stage with 1.9 pF and its noise and time constant at that value,
+       while the built cell has 1.08 pF.
+     - The note's figures restated for the built cell, or rerun.
+     - Not mended yet (``review_R4-5``).
+   * - R4-6
+     - serious
+     - The comparator decides every 40 ns, two IF periods, so an in-band tone during calibration is sampled at one
+       phase and reads as offset: -48 dBm at tt ends at -10.88 mV, over the 10 mV row.
+     - The calibration must not see the RF: an RF mute that keeps M1's bias during the search; an in-band tone at the
+       RF pin during calibration is a case of the system bench.
+     - Not built yet (``review_R4-6``).
+   * - R4-7
+     - moderate
+     - The 23.5 dB target at tt is met by the nominal run only: 7 of 16 mismatch samples at tt fall below it, the
+       bench's 20 to 40 ns window reads 0.036 dB high, and 4 of 8 ss_hot samples of the system bench fall below
+       21 dB.
+     - The datasheet gives the gain's spread over mismatch beside the nominal figure; the window moves to where the
+       IF has settled.
+     - Not mended yet (``review_R4-7``).
+   * - R4-8
+     - moderate
+     - The conversion, LO level and operating post-processors still assume a 1 mV tone, so a 2 mV run prints a gain
+       6 dB high with no error.
+     - Every gain post-processor reads the amplitude from its run and fails on a mismatch, with a test in both
+       orders.
+     - Not mended yet (``review_R4-8``).
+   * - R4-9
+     - moderate
+     - The offset model's raw sigma at tt (3.12 mV) is below the 4.0 mV RMS of 24 transistor samples, and the
+       datasheet called the model's smaller LSB pessimistic for the residual.
+     - Find the mismatch term that the model lacks and compare its sigma with a transistor run of at least 32
+       samples; correct the datasheet's sentence.
+     - The datasheet's sentence is corrected (A-2); the model's missing term is not found (``review_R4-9``).
+
+Review of the RF mute
+---------------------
+
+A reviewer worked the RF mute that the modes revision adds for R4-6, by hand from the netlists and the kit's device
+cards, with the on-resistance estimated and not run. The mute is not built yet; each finding stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - MU-1
+     - serious
+     - At a 100 MHz clock, decisions spaced in whole cycles sample the IF tone at plus or minus one phase, so the
+       search, which has no redundancy, ends within one tone amplitude of the offset whatever the spacing, and
+       five-cycle decisions would add 60 ns to every system run.
+     - The spacing was struck from the plan; the mute alone keeps the tone small.
+     - Not built yet (``review_MU-1``).
+   * - MU-2
+     - serious
+     - 26 dB of mute from a shunt at the gate needs about 30 ohm on, whose off capacitance costs 0.39 dB of Gm_port
+       and takes CVG at tt below its 23.5 dB target; at the pin it needs 1.3 ohm and 290 fF.
+     - Depth and off-state cost are separate rows (20 dB; CVG and NF within 0.1 dB, reflection within 0.03), and the
+       in-band tone is reported as the largest level that still calibrates.
+     - Not built yet (``review_MU-2``).
+   * - MU-3
+     - serious
+     - The switches' threshold mismatch puts a square wave at f_LO on the tail that reaches M1's gate through Cgd; a
+       mute that pulls the gate low removes that term during the search, so it goes untrimmed (1.6 to 3.4 mV at
+       3 sigma).
+     - A row for the offset at a fixed code, mute on less mute off, at most 0.5 mV in every sample; the mute keeps
+       the gate's impedance at f_LO.
+     - Not built yet (``review_MU-3``).
+   * - MU-4
+     - moderate
+     - A 2 mV offset row is about one code at the pins, which any tone can flip, and two phases 90 degrees apart can
+       read as little as 0.71 of the worst; a 0.3 dB S11 window at -23.4 dB is a reflection change of only 0.0024.
+     - The tone is reported over four phases 45 degrees apart; the off-state match is a reflection-coefficient change
+       of at most 0.03.
+     - Not built yet (``review_MU-4``).
